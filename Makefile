@@ -1,0 +1,55 @@
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD := build
+CELLS := $(notdir $(wildcard cells/chime_*))
+LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+PYTHON ?= python3
+
+.PHONY: all cells lef check test signoff extra-drc clean
+.SECONDEXPANSION:
+
+all: cells
+
+cells: $(GDS)
+
+# Magic writes the GDS and the LEF together.
+$(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
+	@mkdir -p $(BUILD)/log
+	CELL=$* BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		</dev/null >$(BUILD)/log/$*.log 2>&1 || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+	@test -s $@ && test -s $(BUILD)/lef/$*.lef
+
+# Copies the generated LEF next to each cell's source, for committing.
+lef: cells
+	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# Every cell, every abutted pair in both flips and every mirrored stack.
+extra-drc: cells
+	rm -rf $(BUILD)/pairs $(BUILD)/extra_drc
+	mkdir -p $(BUILD)/extra_drc
+	$(PYTHON) layout/pairs.py --out $(BUILD)/pairs --combined $(BUILD)/extra_drc/pairs.gds $(GDS)
+	status=0; \
+	for layout in $(GDS) $(BUILD)/extra_drc/pairs.gds; do \
+		name=$$(basename $$layout .gds); \
+		klayout -b -r tech/extra.drc -rd input=$$layout -rd report=$(BUILD)/extra_drc/$$name.lyrdb \
+			>$(BUILD)/extra_drc/$$name.txt 2>&1 || status=1; \
+		tail -1 $(BUILD)/extra_drc/$$name.txt; \
+	done; \
+	exit $$status
+
+signoff: cells
+	signoff run signoff/chime.toml
+	@echo "pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) rows"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+
+check:
+	$(MAKE) test
+	$(MAKE) extra-drc
+	$(MAKE) signoff
+	@echo "check: 3 passed, 0 failed"
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,3 @@
+* chime_tap_1 schematic
+.subckt chime_tap_1 VGND VPWR
+.ends

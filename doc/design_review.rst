@@ -1,0 +1,137 @@
+Design review
+=============
+
+This table follows every finding made against the plan, from the design
+review, the drawn probe after it, a second reading of the plan, and our own
+drawing of the first cells. A finding is closed only when the test or run
+that covers it exists and passes in CI. Severities are those given when the
+finding was made.
+
+Findings of the design review
+-----------------------------
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status |
++====+======================================+==========+========================================+===============================+========+
+| 1  | The hold bench glitched the input    | high     | Glitch the input that agrees with Y    | spec rows hold_*, fault       | open   |
+|    | that only reinforces the held state, |          | by 40% of VDD for 1 ns and judge the   | keeper_cut at both corners    |        |
+|    | and judged Y alone, so a cut keeper  |          | larger of Y's excursion and the state  |                               |        |
+|    | and a floating state node both       |          | node's distance from its rail 5 ns     |                               |        |
+|    | passed.                              |          | later.                                 |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 2  | The macro had no reset, so an input  | high     | RST input, ACKO = NOR(AOP, RST) from   | spec row mul_start            | open   |
+|    | bank at spacer with ACKO high held   |          | chime_nor2_1.                          |                               |        |
+|    | 0.69 V on both rails.                |          |                                        |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 3  | Locked figures had no bench printing | high     | Every locked figure has a bench, and   | ``signoff run --only spec``   | open   |
+|    | them, and a checker that exits on a  |          | mul_check.py prints every count and    | on the first macro build,     |        |
+|    | wrong product turns a fault into a   |          | fails only on a missing or garbled     | checker tests                 |        |
+|    | crash.                               |          | file.                                  |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 4  | Rail violations counted port rails   | medium   | Count every dual-rail net of the macro | checker test that must        | open   |
+|    | only, which read 0 for any array.    |          | by its schematic name.                 | report 2                      |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 5  | The keeper's hold window closes at   | medium   | Keeper study at five process corners   | keeper study check,           | open   |
+|    | fs 1.60 V 100 C with the keeper at   |          | and two supplies with 30 samples, NMOS | doc/keeper_study.rst          |        |
+|    | L = 2.0.                             |          | and PMOS lengths chosen apart.         |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 6  | The implant boundary lay 0.005 um    | medium   | Boundary at y = 1.125. tech/extra.drc  | tests/test_extra_drc.py       | closed |
+|    | from the gate contacts, against      |          | checks licon.9 on every cell and every | (0.105 um fails, 0.110 um     |        |
+|    | licon.9's 0.11 um, and no deck       |          | abutted pair.                          | passes), ``make extra-drc``   |        |
+|    | codes licon.9.                       |          |                                        | in CI                         |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 7  | The mul bench would take 39 minutes  | high     | No step cap, KLU, four chunks per      | rusage of the first macro     | open   |
+|    | at tt and 58 at ss in one run.       |          | corner, mul_quick for the rails-swap   | run in doc/results.rst        |        |
+|    |                                      |          | fault.                                 |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 8  | The keeper lengths that writing      | high     | Goals from drawn widths at the needed  | signoff goals on drawn cells  | open   |
+|    | needs break the area goals.          |          | lengths.                               |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 9  | A macro reverse share of 0.8 is out  | high     | Bound the array's share at 0.6 and     | spec row                      | open   |
+|    | of reach, since the C-elements reset |          | report the macro's latencies.          | mul_array_reverse_share       |        |
+|    | on their slower edge.                |          |                                        |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+| 10 | The CI table under-counted           | medium   | Recomputed table, large cells split by | timed fa_dr_1 job at ss, CI   | open   |
+|    | characterisation and the small       |          | arc, 2-core overrun written down.      | time on 2 cores               |        |
+|    | benches.                             |          |                                        |                               |        |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
+
+Findings of the drawn probe
+---------------------------
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 11 | A continuous li1 rail sits 0.13 um   | high     | No li1 rail. Each source column runs   | signoff drc and abutment      | closed for the    |
+|    | from the drain strips, against       |          | its own stub to an mcon on the met1    |                               | drawn cells       |
+|    | li.3's 0.17 um.                      |          | rail.                                  |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 12 | One gencell device with both side    | medium   | Goals from the same width formula as   | signoff goals on drawn cells  | open              |
+|    | margins needs 1.0 um, so the         |          | the C-elements.                        |                               |                   |
+|    | smallest logic cells cannot meet 2   |          |                                        |                               |                   |
+|    | sites.                               |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 13 | The generator's own PMOS nwell sits  | high     | ``dev_sub_type {}`` on every PMOS, the | signoff drc                   | closed for the    |
+|    | 0.29 um from the NMOS diffusion.     |          | template's band is the only nwell.     |                               | drawn cells       |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 14 | A gate contact pad with its li1      | medium   | li1 pad 0.33 x 0.17 with the enclosure | signoff drc                   | closed for the    |
+|    | enclosure along y breaks li.3 and    |          | along x, licon at y 0.845 to 1.015.    |                               | drawn cells       |
+|    | licon.9.                             |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+
+Cases from the second reading of the plan
+-----------------------------------------
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 15 | ACKO can rise while a late operand   | high     | ACKO also waits for the input bank's   | late-J and late-K spacer      | open, macro not   |
+|    | bit is still at data. Every partial  |          | V outputs, joined in a C-element tree  | cases in the mul bench        | built             |
+|    | product holds a J rail, so the array |          | and combined with AOP ahead of         |                               |                   |
+|    | clears on J alone, and a K register  |          | chime_nor2_1.                          |                               |                   |
+|    | bit then holds its old 1 with EN     |          |                                        |                               |                   |
+|    | high and takes the next 0 on the     |          |                                        |                               |                   |
+|    | other rail.                          |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 16 | A source mcon centred on the rail    | high     | Source mcon at y 0.095 to 0.265 under  | signoff drc and abutment      | closed for the    |
+|    | puts li1 0.13 um from a drain strip  |          | a met1 tab to 0.295, li1 ending at     | (mirrored rows)               | drawn cells       |
+|    | of the mirrored row, and one moved   |          | 0.095, mirrored at VPWR.               |                               |                   |
+|    | off the rail under the rail's own    |          |                                        |                               |                   |
+|    | met1 leaves facing mcons 0.08 um     |          |                                        |                               |                   |
+|    | apart.                               |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+
+Findings from drawing the first cells
+-------------------------------------
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 17 | Two neighbouring gates at the        | high     | Poly pad 0.27 wide and 0.33 tall where | signoff drc on chime_c2_1     | closed for the    |
+|    | contacted pitch of 0.44 um cannot    |          | the enclosure along x is short, the    |                               | drawn cells       |
+|    | both carry a 0.33 um poly pad        |          | outer gate's pad moved over its source |                               |                   |
+|    | (poly.2) nor two li1 pads (li.3) in  |          | column, and a drain strap kept out of  |                               |                   |
+|    | the single contact band.             |          | the band next to a contacted gate.     |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 18 | The output inverter and the keeper   | high     | The keeper gate reaches Y on met1, and | signoff lvs on chime_c2_1,    | closed for        |
+|    | of a C-element are cross-coupled,    |          | Y's NMOS and PMOS strips are joined by | fault finger_width            | chime_c2_1        |
+|    | and the band holds one li1 track, so |          | a met1 strap that is also Y's pin.     |                               |                   |
+|    | both gate connections cannot be made |          |                                        |                               |                   |
+|    | on li1.                              |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 19 | A tap cell with psdm in its lower    | high     | The ptap's psdm is a notch ending      | signoff drc and abutment      | closed            |
+|    | half and nsdm in its upper half      |          | 0.38 um below the boundary, and nsdm   |                               |                   |
+|    | meets each logic cell's bands at a   |          | fills the rest of the tap cell.        |                               |                   |
+|    | corner only (nsdm.1, nsdm.2, psdm.1, |          |                                        |                               |                   |
+|    | psdm.2).                             |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 20 | A nwell that ends at the cell edge   | medium   | The nwell runs 0.19 um past both side  | signoff drc                   | closed for the    |
+|    | encloses a PMOS 0.135 um from that   |          | edges.                                 |                               | drawn cells       |
+|    | edge by 0.135 um, against 0.18 um,   |          |                                        |                               |                   |
+|    | wherever the cell ends a row.        |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 21 | A 0.42 um keeper PMOS sharing a      | medium   | The narrow device gets contacts of its | signoff drc on chime_c2_1     | closed for        |
+|    | contact with a 0.55 um neighbour     |          | own, and its source diffusion joins    |                               | chime_c2_1        |
+|    | puts that neighbour's diffusion      |          | the neighbour's 0.29 um from both      |                               |                   |
+|    | beside its gate (poly.4).            |          | gates.                                 |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
