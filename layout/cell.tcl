@@ -76,6 +76,12 @@ proc layout::pin {net layer x1 y1 x2 y2 class use} {
     port use $use
 }
 
+# INNER NET NAMES
+proc layout::net_label {net layer x1 y1 x2 y2} {
+    layout::box $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
 # A tap cell ties its wells to the rails, so it has no well pins.
 proc layout::power_pins {{wells 1}} {
     variable width

@@ -69,6 +69,7 @@ layout::paint locali [lindex $state_p 0] 1.235 $state_p_right 1.825
 layout::paint locali 1.33 0.215 1.50 1.825
 layout::paint locali 1.33 0.505 2.34 0.675
 layout::paint locali 2.17 0.505 2.34 1.015
+layout::net_label state locali 1.33 0.505 1.50 0.675
 set inverter_licon [expr {([lindex $gate_inverter 0] + [lindex $gate_inverter 1] - [rules::get contact_size]) / 2.0}]
 layout::gate_contact $inverter_licon [expr {$inverter_licon - 0.05}] [expr {$inverter_licon + 0.22}] \
     2.17 [expr {$inverter_licon + 0.25}]

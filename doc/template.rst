@@ -1,0 +1,93 @@
+Drawing on the template
+=======================
+
+Every cell is drawn on rows of 2.04 um and sites of 0.46 um, with VGND on
+met1 along the lower edge and VPWR along the upper edge. The numbers live in
+``tech/rules.tcl``. This note records how a cell is put together on them, and
+the limits we met while drawing chime_c2_1 and chime_tap_1.
+
+Rows and bands
+--------------
+
++---------------------+-------------------+--------------------------------------------+
+| Band                | y (um)            | Contents                                   |
++=====================+===================+============================================+
+| VGND rail           | -0.24 to 0.24     | met1, with tabs to 0.295 over source mcons |
++---------------------+-------------------+--------------------------------------------+
+| NMOS row            | 0.235 to 0.655    | one finger, W = 0.42                       |
++---------------------+-------------------+--------------------------------------------+
+| Contact band        | 0.845 to 1.015    | gate licons and their li1 pads             |
++---------------------+-------------------+--------------------------------------------+
+| PMOS row            | 1.255 to 1.805    | one finger, W up to 0.55, narrower devices |
+|                     |                   | keep to the top edge                       |
++---------------------+-------------------+--------------------------------------------+
+| VPWR rail           | 1.80 to 2.28      | met1, with tabs to 1.745                   |
++---------------------+-------------------+--------------------------------------------+
+
+The nwell runs from y = 1.02 to the top edge and 0.19 um past both sides.
+nsdm covers y 0 to 1.125 and psdm the rest, as Magic mask hints, and
+areaid.standardc covers the cell.
+
+Devices
+-------
+
+``layout::device`` places one gencell transistor with its diffusion on the
+row, and ``layout::chain`` places a series chain whose neighbours overlap by
+one contact, so that the contacted pitch is 0.44 um at L = 0.15. A device is
+0.58 um plus L wide. Devices of different widths never share a contact,
+because the wider diffusion would then lie beside the narrower device's gate
+(poly.4). A narrower device gets contacts of its own, and its diffusion may
+be joined to a neighbour's where the step lies 0.29 um from both gates.
+
+``layout::gate_strap`` joins a gate's NMOS and PMOS poly across the band.
+
+Source columns
+--------------
+
+``layout::source_stub`` takes a source column to its rail. Its li1 ends
+0.095 um from the rail's centre, the mcon sits at y 0.095 to 0.265 and a met1
+tab encloses it. Drain strips start at y = 0.215, so a mirrored row's stub is
+0.31 um away and its mcon 0.19 um away, at any offset along the row.
+
+The contact band
+----------------
+
+The band holds a single li1 track between the NMOS strips (top at 0.675) and
+the PMOS strips (bottom at 1.235). Everything that joins the two rows on li1,
+and every gate contact, takes a piece of that track, so the order of gates
+along the row decides what can be wired on li1.
+
+- A gate contact is a 0.17 um licon, an li1 pad 0.33 um wide with 0.08 um
+  on both sides in x, and a poly pad. The poly pad is 0.33 x 0.27 um where
+  it can enclose the licon by 0.08 um in x, and 0.27 x 0.33 um otherwise.
+- Two li1 pads need their centres 0.50 um apart and two poly pads 0.48 um.
+  Two neighbouring gates at the contacted pitch of 0.44 um can both be
+  contacted only if one of them has room to move its pad outward, over a
+  source column at the end of a chain. Elsewhere the chain must be opened
+  by 0.06 um or a neighbour contacted from another gate of its net.
+- A drain strap that crosses the band next to a contacted gate must keep
+  0.17 um from its pad. An li1 strap may instead step sideways over a long
+  gate, such as a keeper's, where no strips lie.
+- Source columns end at the rows and never enter the band, so the band is
+  free above and below them.
+- Poly pads keep 0.21 um from any other gate's poly, including the endcaps
+  of a long keeper gate, which reach 0.13 um into the band.
+
+Cross-coupled pairs, such as a C-element's output inverter and keeper,
+cannot be wired on the single track. In chime_c2_1 the keeper's gate reaches
+Y on met1, and Y's two strips are joined by a met1 strap that is also part
+of its pin.
+
+Pins
+----
+
+Pins are li1 shapes that reach at least one point at x = 0.23 + 0.46k on
+one of the met1 tracks at y = 0.51, 0.85, 1.19 or 1.53. A pin may also carry
+met1 of its own net. Internal met1 is written to the LEF as an obstruction.
+
+Tap cell
+--------
+
+chime_tap_1 is one site wide. Its ptap's psdm is a notch in the nsdm band,
+ending 0.38 um below the implant boundary, and nsdm covers the rest of the
+cell, so that no two implant areas of a row meet at a corner only.
