@@ -1,6 +1,6 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
-CELLS := $(notdir $(wildcard cells/chime_*))
+CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
 LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3

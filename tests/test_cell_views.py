@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SITE_WIDTH = 0.46
 ROW_HEIGHT = 2.04
-CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.tcl"))
 
 
 def subckt_ports(path, cell):
