@@ -135,3 +135,18 @@ Findings from drawing the first cells
 |    | puts that neighbour's diffusion      |          | the neighbour's 0.29 um from both      |                               |                   |
 |    | beside its gate (poly.4).            |          | gates.                                 |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 22 | The keeper NMOS of chime_c2_1 at     | medium   | Keep L = 1.5 um and 8 sites until the  | keeper study check            | open              |
+|    | L = 1.5 um writes at every corner    |          | keeper study with 30 mismatch samples  |                               |                   |
+|    | without mismatch, but at sf 1.80 V   |          | decides. At L = 1.75 um the margin is  |                               |                   |
+|    | 25 C the PMOS stack stalls between   |          | about 0.4 um and chime_c2_1 takes 9    |                               |                   |
+|    | 1.30 and 1.35 um, so only 0.15 to    |          | sites, chime_drreg_1 21.               |                               |                   |
+|    | 0.2 um is left for mismatch.         |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 23 | In chime_drreg_1 the enable net has  | medium   | Two chain breaks, one EN contact for   | signoff goals                 | open, 20 sites    |
+|    | three NMOS and PMOS devices, so the  |          | all three EN gates, and the NOR2       |                               | against 18        |
+|    | NMOS row needs a chain break, and    |          | opened for its contacts.               |                               |                   |
+|    | every one-break order puts five nets |          |                                        |                               |                   |
+|    | across the band beside the D and EN  |          |                                        |                               |                   |
+|    | pads, more than met1 can carry       |          |                                        |                               |                   |
+|    | between the rails.                   |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+

@@ -104,14 +104,19 @@ def test_missing_input_fails(tmp_path):
     assert not out.exists()
 
 
+# The poly licon 0.10 inside the right edge of px is too close to the psdm on
+# the left edge of ps only when ps is drawn as is.
+def licon_cells(folder):
+    px = write_cell(folder, "px", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
+                                   ((66, 20), (0.11, 0.795, 0.44, 1.065)),
+                                   ((66, 44), (0.19, 0.845, 0.36, 1.015))])
+    ps = write_cell(folder, "ps", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
+                                   ((94, 20), (0.0, 0.5, 0.2, 1.5))])
+    return px, ps
+
+
 def test_abutment_reaches_extra_drc(tmp_path):
-    # The poly licon 0.10 inside the right edge of px is too close to the psdm
-    # on the left edge of ps only when ps is drawn as is.
-    px = write_cell(tmp_path, "px", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
-                                     ((66, 20), (0.11, 0.795, 0.44, 1.065)),
-                                     ((66, 44), (0.19, 0.845, 0.36, 1.015))])
-    ps = write_cell(tmp_path, "ps", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
-                                     ((94, 20), (0.0, 0.5, 0.2, 1.5))])
+    px, ps = licon_cells(tmp_path)
     out = tmp_path / "pairs"
     assert run_pairs(out, px, ps).returncode == 0
     for pair, status in [("PAIR_px_ps_N_N", 1), ("PAIR_px_ps_N_FN", 0)]:
@@ -121,11 +126,7 @@ def test_abutment_reaches_extra_drc(tmp_path):
 
 
 def test_combined_file_holds_every_layout(tmp_path):
-    px = write_cell(tmp_path, "px", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
-                                     ((66, 20), (0.11, 0.795, 0.44, 1.065)),
-                                     ((66, 44), (0.19, 0.845, 0.36, 1.015))])
-    ps = write_cell(tmp_path, "ps", [(AREAID, (0.0, 0.0, 0.46, 2.04)),
-                                     ((94, 20), (0.0, 0.5, 0.2, 1.5))])
+    px, ps = licon_cells(tmp_path)
     out = tmp_path / "pairs"
     combined = tmp_path / "all.gds"
     command = [sys.executable, str(PAIRS), "--out", str(out), "--combined", str(combined), str(px), str(ps)]

@@ -9,6 +9,7 @@ Every cell is drawn from Magic Tcl. The transistors come from the kit's device g
 | Cell | Sites | Drawn and signed off in drc, abutment, lvs, pex, lef, original |
 |---|---|---|
 | chime_c2_1 | 8 | yes |
+| chime_drreg_1 | 20 | yes, over its area goal of 18 sites |
 | chime_tap_1 | 1 | yes |
 
 Everything else of the library is listed, with its reason, in `signoff/pending`.
@@ -54,7 +55,7 @@ and the tests, everything that CI runs, are
 | `tech/chime_site.lef` | the site |
 | `layout/` | Magic procedures for devices, wiring, the cell frame and pins, and the build driver |
 | `cells/NAME/` | the layout Tcl, the hand-written schematic, pins and function, and the generated LEF |
-| `bench/` | ngspice benches |
+| `bench/` | ngspice benches, run by `signoff` on the extracted netlists, and the keeper quick check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
 | `tests/` | pytest tests, their cases and the planted faults |
