@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc clean
+.PHONY: all cells lef check test signoff extra-drc offsets clean
 .SECONDEXPANSION:
 
 all: cells
@@ -36,6 +36,12 @@ extra-drc: cells
 		tail -1 $(BUILD)/extra_drc/$$name.txt; \
 	done; \
 	exit $$status
+
+# Mirrored rows at every site offset, judged by the kit's decks through signoff.
+offsets: cells
+	mkdir -p $(BUILD)/offsets
+	$(PYTHON) layout/offsets.py $(BUILD)/offsets/offsets.gds $(filter-out chime_tap_1,$(CELLS))
+	signoff run layout/offsets.toml --only drc -v
 
 signoff: cells
 	signoff run signoff/chime.toml

@@ -93,9 +93,9 @@ Cases from the second reading of the plan
 |    | high and takes the next 0 on the     |          |                                        |                               |                   |
 |    | other rail.                          |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 16 | A source mcon centred on the rail    | high     | Source mcon at y 0.095 to 0.265 under  | signoff drc and abutment      | closed for the    |
-|    | puts li1 0.13 um from a drain strip  |          | a met1 tab to 0.295, li1 ending at     | (mirrored rows)               | drawn cells       |
-|    | of the mirrored row, and one moved   |          | 0.095, mirrored at VPWR.               |                               |                   |
+| 16 | A source mcon centred on the rail    | high     | Source mcon at y 0.095 to 0.265 under  | signoff drc and abutment,     | closed for the    |
+|    | puts li1 0.13 um from a drain strip  |          | a met1 tab to 0.295, li1 ending at     | ``make offsets`` at every     | drawn cells       |
+|    | of the mirrored row, and one moved   |          | 0.095, mirrored at VPWR.               | site offset                   |                   |
 |    | off the rail under the rail's own    |          |                                        |                               |                   |
 |    | met1 leaves facing mcons 0.08 um     |          |                                        |                               |                   |
 |    | apart.                               |          |                                        |                               |                   |
@@ -149,4 +149,9 @@ Findings from drawing the first cells
 |    | across the band beside the D and EN  |          |                                        |                               |                   |
 |    | pads, more than met1 can carry       |          |                                        |                               |                   |
 |    | between the rails.                   |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 24 | Two taps in neighbouring rows one    | medium   | None in one site, the ptap needs 0.41  | ``make offsets``, the routed  | open              |
+|    | site apart meet at a corner of their |          | um of height in 0.555 um of psdm.      | block's DRC                   |                   |
+|    | implant areas (nsdm.1, nsdm.2,       |          | Taps in neighbouring rows are placed   |                               |                   |
+|    | psdm.1, psdm.2).                     |          | aligned or two or more sites apart.    |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+

@@ -91,3 +91,19 @@ Tap cell
 chime_tap_1 is one site wide. Its ptap's psdm is a notch in the nsdm band,
 ending 0.38 um below the implant boundary, and nsdm covers the rest of the
 cell, so that no two implant areas of a row meet at a corner only.
+
+The tap's implants reach both its upper and lower edges. Two taps in
+neighbouring rows that sit exactly one site apart therefore meet at a corner
+only, which breaks nsdm.1, nsdm.2, psdm.1 and psdm.2. A one-site tap cannot
+keep a strip of the row's own implant along both edges, because the ptap
+needs 0.41 um of height inside 0.555 um of psdm. Taps in neighbouring rows
+must be aligned or at least two sites apart.
+
+Mirrored rows
+-------------
+
+``make offsets`` places every drawn logic cell under every other, mirrored to
+share VPWR, at every offset of whole sites, with taps closing and filling the
+rows, and runs the kit's decks on the array through ``signoff``. The logic
+cells are clean at every offset. The only violations are the four corners
+where the filling taps of the two rows sit one site apart.

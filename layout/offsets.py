@@ -1,0 +1,77 @@
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+SITE = 0.46
+ROW = 2.04
+TAP = "chime_tap_1"
+
+
+def load(out, build, name):
+    path = build / f"{name}.gds"
+    if not path.is_file():
+        sys.exit(f"offsets.py: error: {path} does not exist")
+    source = db.Layout()
+    source.read(str(path))
+    cell = out.create_cell(name)
+    cell.copy_tree(source.top_cell())
+    return cell
+
+
+def sites(cell):
+    box = cell.dbbox_per_layer(cell.layout().layer(81, 4))
+    if box.empty():
+        sys.exit(f"offsets.py: error: {cell.name} has no areaid.standardc")
+    return round(box.width() / SITE)
+
+
+def place(top, cell, site, y, mirrored):
+    if mirrored:
+        trans = db.DTrans(db.DTrans.M0, db.DVector(site * SITE, y + 2 * ROW))
+    else:
+        trans = db.DTrans(site * SITE, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+# Each stack holds cell A in a row and cell B in the row above, mirrored so
+# that the two share VPWR, with B moved right by every whole number of sites
+# from 0 to A's width. Taps close both rows and fill them to a common length.
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write mirrored rows of cells at every site offset.")
+    parser.add_argument("--build", type=pathlib.Path, default=pathlib.Path("build/gds"))
+    parser.add_argument("output", type=pathlib.Path)
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    out = db.Layout()
+    out.dbu = 0.001
+    top = out.create_cell(args.output.stem)
+    cells = {name: load(out, args.build, name) for name in set(args.cells) | {TAP}}
+    y = 0.0
+    count = 0
+
+    for a in args.cells:
+        for b in args.cells:
+            width_a = sites(cells[a])
+            width_b = sites(cells[b])
+            for offset in range(width_a + 1):
+                total = 2 + max(width_a, offset + width_b)
+                below = {0: TAP, 1: a} | {site: TAP for site in range(1 + width_a, total)}
+                above = {site: TAP for site in range(0, 1 + offset)} | {1 + offset: b}
+                above |= {site: TAP for site in range(1 + offset + width_b, total)}
+                for site, name in below.items():
+                    place(top, cells[name], site, y, False)
+                for site, name in above.items():
+                    place(top, cells[name], site, y, True)
+                y += 2 * ROW + 4.0
+                count += 1
+
+    out.write(str(args.output))
+    print(f"offsets.py: wrote {count} stacks to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
