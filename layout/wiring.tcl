@@ -48,3 +48,26 @@ proc layout::mcon {x y} {
         [expr {$x + $size + $end}] [expr {$y + $size + $side}]
     layout::paint viali $x $y [expr {$x + $size}] [expr {$y + $size}]
 }
+
+# C-ELEMENT STATE NET
+# The state node's NMOS and PMOS strips are filled across to a strap that
+# crosses the band over the keeper gate, where no strips lie, and a run along
+# the top of the NMOS row takes it to a riser under the output inverter's pad.
+proc layout::state_net {net n_span p_span crossing riser} {
+    set overhang [rules::get li_overhang]
+    set n_bottom [expr {[rules::get ndiff_bottom] - $overhang}]
+    set n_top [expr {[rules::get ndiff_top] + $overhang}]
+    set p_bottom [expr {[rules::get pdiff_bottom] - $overhang}]
+    set p_top [expr {[rules::get pdiff_top] + $overhang}]
+    set run_bottom [expr {$n_top - [rules::get contact_size]}]
+    lassign $crossing crossing_left crossing_right
+    lassign $riser riser_left riser_right
+
+    layout::paint locali [lindex $n_span 0] $n_bottom [lindex $n_span 1] $n_top
+    layout::paint locali [lindex $p_span 0] $p_bottom [lindex $p_span 1] $p_top
+    layout::paint locali $crossing_left $n_bottom $crossing_right $p_top
+    layout::paint locali [expr {min($crossing_left, $riser_left)}] $run_bottom \
+        [expr {max($crossing_right, $riser_right)}] $n_top
+    layout::paint locali $riser_left $run_bottom $riser_right [rules::get gate_licon_top]
+    layout::net_label $net locali $crossing_left $run_bottom $crossing_right $n_top
+}

@@ -61,15 +61,9 @@ layout::paint poly 1.67 0.785 [lindex $keeper_p_gate 1] [expr {$keeper_p_bottom 
 layout::gate_contact 1.75 1.67 2.0 1.67 2.0
 
 # STATE NET
-# The strap crosses the band at the keeper's left end and reaches the output
-# inverter's gate under the keeper contact, through the NMOS row.
 set state_p_right [lindex [dict get $keeper_p source] 1]
-layout::paint locali [lindex $state_n 0] 0.215 1.50 0.675
-layout::paint locali [lindex $state_p 0] 1.235 $state_p_right 1.825
-layout::paint locali 1.33 0.215 1.50 1.825
-layout::paint locali 1.33 0.505 2.34 0.675
-layout::paint locali 2.17 0.505 2.34 1.015
-layout::net_label state locali 1.33 0.505 1.50 0.675
+layout::state_net state [list [lindex $state_n 0] 1.50] [list [lindex $state_p 0] $state_p_right] \
+    {1.33 1.50} {2.17 2.34}
 set inverter_licon [expr {([lindex $gate_inverter 0] + [lindex $gate_inverter 1] - [rules::get contact_size]) / 2.0}]
 layout::gate_contact $inverter_licon [expr {$inverter_licon - 0.05}] [expr {$inverter_licon + 0.22}] \
     2.17 [expr {$inverter_licon + 0.25}]

@@ -104,23 +104,15 @@ layout::gate_contact 4.98 4.90 5.23 4.90 5.23
 # STATE1 NET
 # The strap crosses the band at the keeper's right end and reaches the output
 # inverter's gate over the keeper, through the NMOS row.
-layout::paint locali 2.17 0.215 [lindex $state1_n 1] 0.675
-layout::paint locali [lindex [dict get $k1_p drain] 0] 1.235 [lindex $state1_p 1] 1.825
-layout::paint locali 2.17 0.215 2.34 1.825
-layout::paint locali 1.33 0.505 2.34 0.675
-layout::paint locali 1.33 0.505 1.50 1.015
-layout::net_label state1 locali 2.17 0.505 2.34 0.675
+layout::state_net state1 [list 2.17 [lindex $state1_n 1]] \
+    [list [lindex [dict get $k1_p drain] 0] [lindex $state1_p 1]] {2.17 2.34} {1.33 1.50}
 set q1_licon [expr {([lindex $gate_q1 0] + [lindex $gate_q1 1] - $size) / 2.0}]
 layout::gate_contact $q1_licon [expr {$q1_licon - 0.05}] [expr {$q1_licon + 0.22}] \
     [expr {$q1_licon - 0.08}] 1.50
 
 # STATE0 NET
-layout::paint locali [lindex $state0_n 0] 0.215 4.73 0.675
-layout::paint locali [lindex [dict get $d0_p drain] 0] 1.235 [lindex [dict get $k0_p source] 1] 1.825
-layout::paint locali 4.56 0.215 4.73 1.825
-layout::paint locali 4.56 0.505 5.57 0.675
-layout::paint locali 5.40 0.505 5.57 1.015
-layout::net_label state0 locali 4.56 0.505 4.73 0.675
+layout::state_net state0 [list [lindex $state0_n 0] 4.73] \
+    [list [lindex [dict get $d0_p drain] 0] [lindex [dict get $k0_p source] 1]] {4.56 4.73} {5.40 5.57}
 set q0_licon [expr {([lindex $gate_q0 0] + [lindex $gate_q0 1] - $size) / 2.0}]
 layout::gate_contact $q0_licon [expr {$q0_licon - 0.05}] [expr {$q0_licon + 0.22}] \
     5.40 [expr {$q0_licon + 0.25}]
