@@ -29,7 +29,7 @@ proc layout::gate_contact {licon_x poly_x1 poly_x2 li_x1 li_x2} {
     set top [rules::get gate_licon_top]
     set end [rules::get poly_contact_end]
 
-    set poly_y [expr {([rules::get gate_poly_height] - $size) / 2.0}]
+    set poly_y [rules::get poly_contact_side]
     if {$licon_x - $poly_x1 < $end - 1e-6 || $poly_x2 - $licon_x - $size < $end - 1e-6} {
         set poly_y $end
     }

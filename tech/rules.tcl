@@ -59,9 +59,6 @@ namespace eval rules {
     dict set table poly_endcap 0.13
 
     # KIT RULES THE PROCEDURES LEAN ON
-    dict set table li_space 0.17
-    dict set table poly_space 0.21
-    dict set table met1_space 0.14
     dict set table met1_contact_end 0.06
     dict set table met1_contact_side 0.03
     dict set table li_contact_end 0.08
