@@ -155,3 +155,16 @@ Findings from drawing the first cells
 |    | implant areas (nsdm.1, nsdm.2,       |          | Taps in neighbouring rows are placed   |                               |                   |
 |    | psdm.1, psdm.2).                     |          | aligned or two or more sites apart.    |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 25 | chime_fa_dr_1 cannot be wired in the | high     | Open. Either met2 is allowed inside    | an order and route search     | open              |
+|    | template. The four operands each     |          | this cell, kept clear of the macro's   | over gate orders; the cell's  |                   |
+|    | drive three gates spread over the J  |          | operand rails, or the adder becomes    | drawn checks once drawn       |                   |
+|    | gates and the six inner nets fan out |          | two row cells, the J terms with the    |                               |                   |
+|    | to the output gates, so every gate   |          | carry-in inverters and the outputs.    |                               |                   |
+|    | order searched has six nets across   |          | Either is a change of plan.            |                               |                   |
+|    | some                                 |          |                                        |                               |                   |
+|    | column, against one li1 track in the |          |                                        |                               |                   |
+|    | band and four met1 tracks between    |          |                                        |                               |                   |
+|    | the rail tabs. Five chain breaks and |          |                                        |                               |                   |
+|    | ten contact openings also put its    |          |                                        |                               |                   |
+|    | width at 36 sites against 34.        |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
