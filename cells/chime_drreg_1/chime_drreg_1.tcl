@@ -102,8 +102,7 @@ layout::paint poly 4.90 0.785 [lindex [dict get $k0_p gate] 1] $keeper_poly_top
 layout::gate_contact 4.98 4.90 5.23 4.90 5.23
 
 # STATE1 NET
-# The strap crosses the band at the keeper's right end and reaches the output
-# inverter's gate over the keeper, through the NMOS row.
+# Mirrored from chime_c2_1, the strap crosses at the keeper's right end.
 layout::state_net state1 [list 2.17 [lindex $state1_n 1]] \
     [list [lindex [dict get $k1_p drain] 0] [lindex $state1_p 1]] {2.17 2.34} {1.33 1.50}
 set q1_licon [expr {([lindex $gate_q1 0] + [lindex $gate_q1 1] - $size) / 2.0}]
