@@ -121,8 +121,8 @@ Findings from drawing the first cells
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
 | 19 | A tap cell with psdm in its lower    | high     | The ptap's psdm is a notch ending      | signoff drc and abutment      | closed            |
 |    | half and nsdm in its upper half      |          | 0.38 um below the boundary, and nsdm   |                               |                   |
-|    | meets each logic cell's bands at a   |          | fills the rest of the tap cell.        |                               |                   |
-|    | corner only (nsdm.1, nsdm.2, psdm.1, |          |                                        |                               |                   |
+|    | meets each logic cell's bands at a   |          | fills the cell up to its psdm strip    |                               |                   |
+|    | corner only (nsdm.1, nsdm.2, psdm.1, |          | along VPWR (row 24).                   |                               |                   |
 |    | psdm.2).                             |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
 | 20 | A nwell that ends at the cell edge   | medium   | The nwell runs 0.19 um past both side  | signoff drc                   | closed for the    |
@@ -150,10 +150,12 @@ Findings from drawing the first cells
 |    | pads, more than met1 can carry       |          |                                        |                               |                   |
 |    | between the rails.                   |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 24 | Two taps in neighbouring rows one    | medium   | None in one site, the ptap needs 0.41  | ``make offsets``, the routed  | open              |
-|    | site apart meet at a corner of their |          | um of height in 0.555 um of psdm.      | block's DRC                   |                   |
-|    | implant areas (nsdm.1, nsdm.2,       |          | Taps in neighbouring rows are placed   |                               |                   |
-|    | psdm.1, psdm.2).                     |          | aligned or two or more sites apart.    |                               |                   |
+| 24 | Two taps in neighbouring rows one    | high     | Every cell shows nsdm along VGND and   | signoff abutment,             | closed            |
+|    | site apart meet at a corner of their |          | psdm along VPWR, 0.19 um past the      | ``make offsets``              |                   |
+|    | implant areas (nsdm.1, nsdm.2,       |          | rail, and chime_tap_1 becomes two      |                               |                   |
+|    | psdm.1, psdm.2), and signoff's       |          | sites, since its ptap then has 0.305   |                               |                   |
+|    | abutment array placed them so once   |          | um of height and takes its licon       |                               |                   |
+|    | chime_ppg_dr_1 joined the library.   |          | enclosure along x.                     |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
 | 25 | chime_fa_dr_1 cannot be wired in the | high     | Open. Either met2 is allowed inside    | an order and route search     | open              |
 |    | template. The four operands each     |          | this cell, kept clear of the macro's   | over gate orders; the cell's  |                   |
@@ -167,4 +169,12 @@ Findings from drawing the first cells
 |    | the rail tabs. Five chain breaks and |          |                                        |                               |                   |
 |    | ten contact openings also put its    |          |                                        |                               |                   |
 |    | width at 36 sites against 34.        |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 26 | chime_ppg_dr_1's inputs each drive   | medium   | Four chain breaks, the B0 and B1 gate  | signoff goals                 | open, 16 sites    |
+|    | gates of both rails, and no gate     |          | pairs joined by poly bars across       |                               | against 11        |
+|    | order puts two gates of one input    |          | breaks, and two chains opened so that  |                               |                   |
+|    | side by side, so all nine gates need |          | pads clear the risers and reach pin    |                               |                   |
+|    | pads at 0.50 um. A route search      |          | access points.                         |                               |                   |
+|    | found no order with two or fewer     |          |                                        |                               |                   |
+|    | breaks that routes on li1 and met1.  |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+

@@ -25,8 +25,9 @@ Rows and bands
 +---------------------+-------------------+--------------------------------------------+
 
 The nwell runs from y = 1.02 to the top edge and 0.19 um past both sides.
-nsdm covers y 0 to 1.125 and psdm the rest, as Magic mask hints, and
-areaid.standardc covers the cell.
+nsdm covers y 0 to 1.125 and psdm the rest, as Magic mask hints, and both
+run 0.19 um past the rails, as in the kit's cells, so that every cell shows
+nsdm along VGND and psdm along VPWR. areaid.standardc covers the cell.
 
 Devices
 -------
@@ -88,22 +89,18 @@ met1 of its own net. Internal met1 is written to the LEF as an obstruction.
 Tap cell
 --------
 
-chime_tap_1 is one site wide. Its ptap's psdm is a notch in the nsdm band,
-ending 0.38 um below the implant boundary, and nsdm covers the rest of the
-cell, so that no two implant areas of a row meet at a corner only.
-
-The tap's implants reach both its upper and lower edges. Two taps in
-neighbouring rows that sit exactly one site apart therefore meet at a corner
-only, which breaks nsdm.1, nsdm.2, psdm.1 and psdm.2. A one-site tap cannot
-keep a strip of the row's own implant along both edges, because the ptap
-needs 0.41 um of height inside 0.555 um of psdm. Taps in neighbouring rows
-must be aligned or at least two sites apart.
+chime_tap_1 is two sites wide. Like every row cell it shows nsdm along VGND
+and psdm along VPWR, 0.19 um on each side of the rail. The ptap's psdm lies
+between those strips as a notch in the nsdm, ending 0.38 um below the
+implant boundary, and nsdm fills the cell up to the psdm strip, so that no
+two implant areas meet at a corner only, whatever lies beside or across a
+rail. That leaves 0.305 um of height for the ptap, so its licon takes its
+0.12 um tap enclosure along x, which needs the second site.
 
 Mirrored rows
 -------------
 
 ``make offsets`` places every drawn logic cell under every other, mirrored to
-share VPWR, at every offset of whole sites, with taps closing and filling the
-rows, and runs the kit's decks on the array through ``signoff``. The logic
-cells are clean at every offset. The only violations are the four corners
-where the filling taps of the two rows sit one site apart.
+share VPWR, at every offset of whole sites, with a tap closing each row at
+both ends, and runs the kit's decks on the array through ``signoff``. The
+taps of the two rows therefore also meet at every offset.

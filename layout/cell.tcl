@@ -43,10 +43,21 @@ proc layout::flatten {} {
     cellname delete ${name}_devices
 }
 
-proc layout::frame {} {
+# Implant areas are lists of rectangles in um, by default the row's two bands.
+# Both run half an implant space past the rails, as in the kit's cells, so
+# that a strip along either edge is wide enough whatever the row beside holds.
+# Setting a mask hint a second time gave garbled implants in Magic 8.3, so a
+# cell with implants of its own passes them here.
+proc layout::frame {{nsdm {}} {psdm {}}} {
     variable width
     set height [rules::get row_height]
     set half_rail [expr {[rules::get rail_width] / 2.0}]
+    set boundary [rules::get implant_boundary]
+    set strip [expr {[rules::get implant_space] / 2.0}]
+    if {$nsdm eq {}} {
+        set nsdm [list 0 -$strip $width $boundary]
+        set psdm [list 0 $boundary $width [expr {$height + $strip}]]
+    }
 
     # RAILS
     layout::paint metal1 0 -$half_rail $width $half_rail
@@ -57,11 +68,10 @@ proc layout::frame {} {
     layout::paint nwell -$overhang [rules::get nwell_bottom] [expr {$width + $overhang}] $height
 
     # IMPLANTS AND CELL AREA
-    set boundary [layout::internal [rules::get implant_boundary]]
     set right [layout::internal $width]
     set top [layout::internal $height]
-    property MASKHINTS_NSDM "0 0 $right $boundary"
-    property MASKHINTS_PSDM "0 $boundary $right $top"
+    property MASKHINTS_NSDM [lmap value $nsdm {layout::internal $value}]
+    property MASKHINTS_PSDM [lmap value $psdm {layout::internal $value}]
     property MASKHINTS_STDCELL "0 0 $right $top"
     property FIXED_BBOX "0 0 $right $top"
 }

@@ -31,6 +31,13 @@ proc layout::device {type x length width} {
         gate [list [expr {$x + $pitch}] [expr {$x + $pitch + $length}]]]
 }
 
+# NMOS AND PMOS ON ONE GATE COLUMN
+proc layout::device_pair {x} {
+    set length [rules::get gate_length]
+    return [list [layout::device nfet $x $length [rules::get nmos_width]] \
+        [layout::device pfet $x $length [rules::get pmos_width]]]
+}
+
 # SERIES CHAIN
 # Neighbours overlap by one contact, so the shared node needs no li1 strap.
 # Each entry of sizes is {length width}.

@@ -37,7 +37,8 @@ def place(top, cell, site, y, mirrored):
 
 # Each stack holds cell A in a row and cell B in the row above, mirrored so
 # that the two share VPWR, with B moved right by every whole number of sites
-# from 0 to A's width. Taps close both rows and fill them to a common length.
+# from 0 to A's width. A tap closes each row at both ends, so the taps of the
+# two rows also meet at every offset.
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write mirrored rows of cells at every site offset.")
     parser.add_argument("--build", type=pathlib.Path, default=pathlib.Path("build/gds"))
@@ -49,6 +50,7 @@ def main(argv=None):
     out.dbu = 0.001
     top = out.create_cell(args.output.stem)
     cells = {name: load(out, args.build, name) for name in set(args.cells) | {TAP}}
+    tap = sites(cells[TAP])
     y = 0.0
     count = 0
 
@@ -57,14 +59,12 @@ def main(argv=None):
             width_a = sites(cells[a])
             width_b = sites(cells[b])
             for offset in range(width_a + 1):
-                total = 2 + max(width_a, offset + width_b)
-                below = {0: TAP, 1: a} | {site: TAP for site in range(1 + width_a, total)}
-                above = {site: TAP for site in range(0, 1 + offset)} | {1 + offset: b}
-                above |= {site: TAP for site in range(1 + offset + width_b, total)}
+                below = {-tap: TAP, 0: a, width_a: TAP}
+                above = {offset - tap: TAP, offset: b, offset + width_b: TAP}
                 for site, name in below.items():
-                    place(top, cells[name], site, y, False)
+                    place(top, cells[name], site + tap, y, False)
                 for site, name in above.items():
-                    place(top, cells[name], site, y, True)
+                    place(top, cells[name], site + tap, y, True)
                 y += 2 * ROW + 4.0
                 count += 1
 

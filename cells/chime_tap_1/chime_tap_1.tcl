@@ -1,35 +1,50 @@
-layout::begin chime_tap_1 1
-layout::flatten
-layout::frame
-
-# The ptap's psdm is a notch in the nsdm band below it, and nsdm fills the
-# rest of the cell, so no two implant areas of a row meet at a corner only.
-# The notch ends an implant space below the neighbours' boundary.
-set width [rules::get site_width]
+# IMPLANTS
+# Like every row cell, the tap shows nsdm along its VGND edge and psdm along
+# its VPWR edge, so that taps in neighbouring rows never meet at a corner.
+# The ptap's psdm notch ends an implant space below the neighbours'
+# boundary, and nsdm fills the cell between.
+set width [expr {2 * [rules::get site_width]}]
+set strip [expr {[rules::get implant_space] / 2.0}]
 set height [rules::get row_height]
-set size [rules::get contact_size]
 set notch [expr {[rules::get implant_boundary] - [rules::get implant_space]}]
-property MASKHINTS_PSDM "0 0 [layout::internal $width] [layout::internal $notch]"
-property MASKHINTS_NSDM "0 [layout::internal $notch] [layout::internal $width] [layout::internal $height]"
+set upper [expr {$height - $strip}]
 
+layout::begin chime_tap_1 2
+layout::flatten
+layout::frame \
+    [list 0 -$strip $width $strip 0 $notch $width $upper] \
+    [list 0 $strip $width $notch 0 $upper $width [expr {$height + $strip}]]
+
+# The taps are wide enough to enclose their licon by 0.12 along x, which a
+# one-site tap cannot do inside the notch.
 set margin [rules::get diff_margin]
-set column [list [expr {$margin + 0.01}] [expr {$width - $margin - 0.01}]]
-lassign $column x1 x2
+set size [rules::get contact_size]
+set enclosure [rules::get implant_enclosure]
+set right [expr {2 * [rules::get site_width] - $margin}]
+set centre [expr {[rules::get site_width] - $size / 2.0}]
+set column [list $centre [expr {$centre + $size}]]
+set li_left [expr {$centre - [rules::get li_contact_end]}]
+set li_right [expr {$centre + $size + [rules::get li_contact_end]}]
 
 # PTAP TO VGND
-set tap_top [expr {$notch - [rules::get implant_enclosure]}]
-set tap_bottom [expr {$tap_top - $size - 2 * [rules::get tap_contact_end]}]
-set licon_bottom [expr {$tap_bottom + [rules::get tap_contact_end]}]
-layout::paint psubdiff $margin $tap_bottom [expr {$width - $margin}] $tap_top
-layout::paint locali $x1 $tap_bottom $x2 $tap_top
-layout::paint psubdiffcont $x1 $licon_bottom $x2 [expr {$licon_bottom + $size}]
-layout::paint locali $x1 [rules::get rail_contact_bottom] $x2 $tap_bottom
+set tap_bottom [expr {$strip + $enclosure}]
+set tap_top [expr {$notch - $enclosure}]
+set licon_bottom [expr {($tap_bottom + $tap_top - $size) / 2.0}]
+layout::paint psubdiff $margin $tap_bottom $right $tap_top
+layout::paint locali $li_left $licon_bottom $li_right [expr {$licon_bottom + $size}]
+layout::paint psubdiffcont $centre $licon_bottom [expr {$centre + $size}] [expr {$licon_bottom + $size}]
+layout::paint locali $centre [rules::get rail_contact_bottom] [expr {$centre + $size}] $licon_bottom
 layout::source_stub $column VGND
 
 # NTAP TO VPWR
-layout::paint nsubdiff $margin [rules::get pdiff_bottom] [expr {$width - $margin}] [rules::get pdiff_top]
-layout::paint locali $x1 [rules::get pdiff_bottom] $x2 [rules::get pdiff_top]
-layout::paint nsubdiffcont $x1 1.445 $x2 1.615
+set tap_bottom [rules::get pdiff_bottom]
+set tap_top [expr {$upper - $enclosure}]
+set licon_bottom [expr {($tap_bottom + $tap_top - $size) / 2.0}]
+layout::paint nsubdiff $margin $tap_bottom $right $tap_top
+layout::paint locali $li_left $licon_bottom $li_right [expr {$licon_bottom + $size}]
+layout::paint nsubdiffcont $centre $licon_bottom [expr {$centre + $size}] [expr {$licon_bottom + $size}]
+layout::paint locali $centre [expr {$licon_bottom + $size}] [expr {$centre + $size}] \
+    [expr {$height - [rules::get rail_contact_bottom]}]
 layout::source_stub $column VPWR
 
 # PINS

@@ -10,7 +10,8 @@ Every cell is drawn from Magic Tcl. The transistors come from the kit's device g
 |---|---|---|
 | chime_c2_1 | 8 | yes |
 | chime_drreg_1 | 20 | yes, over its area goal of 18 sites |
-| chime_tap_1 | 1 | yes |
+| chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites |
+| chime_tap_1 | 2 | yes |
 
 Everything else of the library is listed, with its reason, in `signoff/pending`.
 
@@ -45,6 +46,7 @@ and the tests, everything that CI runs, are
 | `make extra-drc` | runs `tech/extra.drc` on every cell and every abutted pair |
 | `make signoff` | runs `signoff run signoff/chime.toml` |
 | `make check` | all of the above, then prints the pending list |
+| `make offsets` | a study of mirrored rows at every site offset, not part of `make check` |
 
 ## Layout
 
