@@ -54,8 +54,9 @@ test: cells
 check:
 	$(MAKE) test
 	$(MAKE) extra-drc
+	$(MAKE) offsets
 	$(MAKE) signoff
-	@echo "check: 3 passed, 0 failed"
+	@echo "check: 4 passed, 0 failed"
 
 clean:
 	rm -rf $(BUILD)

@@ -45,8 +45,8 @@ and the tests, everything that CI runs, are
 | `make test` | runs the pytest suite under `tests/` |
 | `make extra-drc` | runs `tech/extra.drc` on every cell and every abutted pair |
 | `make signoff` | runs `signoff run signoff/chime.toml` |
+| `make offsets` | runs the kit's decks on mirrored rows of every logic cell pair at every site offset |
 | `make check` | all of the above, then prints the pending list |
-| `make offsets` | a study of mirrored rows at every site offset, not part of `make check` |
 
 ## Layout
 
