@@ -4,8 +4,9 @@ import sys
 
 import klayout.db as db
 
-SITE = 0.46
-ROW = 2.04
+import rules
+
+SITE, ROW = rules.read(("site_width", "row_height"))
 TAP = "chime_tap_1"
 
 

@@ -1,12 +1,15 @@
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SITE_WIDTH = 0.46
-ROW_HEIGHT = 2.04
+sys.path.insert(0, str(ROOT / "layout"))
+import rules  # noqa: E402
+
+SITE_WIDTH, ROW_HEIGHT = rules.read(("site_width", "row_height"))
 CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.tcl"))
 
 

@@ -1,10 +1,13 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import rules as rules_file  # noqa: E402
 CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/*.tcl"))
 
 # A via from li1 to met1 at an access point needs its met1 pad, 0.29 x 0.23 um
@@ -14,14 +17,9 @@ PAD_HALVES = ((0.145, 0.115), (0.115, 0.145))
 MET1_SPACE = 0.14
 
 
-def rules(path=ROOT / "tech" / "rules.tcl"):
-    table = {}
-    for name, value in re.findall(r"dict set table (\w+) (\{[^}]*\}|\S+)", path.read_text()):
-        table[name] = value.strip("{}")
-    for name in ("site_width", "pin_x_offset", "pin_tracks"):
-        if name not in table:
-            raise ValueError(f"{path}: no {name}")
-    return float(table["site_width"]), float(table["pin_x_offset"]), [float(y) for y in table["pin_tracks"].split()]
+def rules(path=rules_file.RULES):
+    site, offset, tracks = rules_file.read(("site_width", "pin_x_offset", "pin_tracks"), path)
+    return site, offset, tracks if isinstance(tracks, list) else [tracks]
 
 
 def rects(block):

@@ -20,7 +20,7 @@ layout::frame \
 set margin [rules::get diff_margin]
 set size [rules::get contact_size]
 set enclosure [rules::get implant_enclosure]
-set right [expr {2 * [rules::get site_width] - $margin}]
+set right [expr {$width - $margin}]
 set centre [expr {[rules::get site_width] - $size / 2.0}]
 set column [list $centre [expr {$centre + $size}]]
 set li_left [expr {$centre - [rules::get li_contact_end]}]
