@@ -1,19 +1,25 @@
 * chime_c2_1 schematic
 .subckt chime_c2_1 A B Y VGND VPWR VPB VNB
 
-* PULL-DOWN STACK
-XMNB nn B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* SERIES STACK
 XMNA state A nn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNB nn B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* GATED BRANCH
+* The Y device sits next to the state node, so that an input moving while Y
+* is low shares no charge with it.
+XMNY state Y ng VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNGA ng A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNGB ng B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * PULL-UP STACK
-XMPB pp B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPA state A pp VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPB pp B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 
 * KEEPER
-XMNK state Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
-XMPK state Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMPK state Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
 
 * OUTPUT INVERTER
-XMNY Y state VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPY Y state VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMNO Y state VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPO Y state VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 .ends
