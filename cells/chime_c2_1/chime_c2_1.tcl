@@ -1,82 +1,140 @@
-set keeper_nmos_length 1.5
-set keeper_pmos_length 0.5
+set keeper_pmos_length 0.3
 set nmos_width [rules::get nmos_width]
 set pmos_width [rules::get pmos_width]
 set gate_length [rules::get gate_length]
+set margin [rules::get diff_margin]
+set short_nmos [list $gate_length $nmos_width]
+set n_top [expr {[rules::get ndiff_top] + [rules::get li_overhang]}]
+set p_top [expr {[rules::get pdiff_top] + [rules::get li_overhang]}]
 
-layout::begin chime_c2_1 8
+layout::begin chime_c2_1 9
 
 # DEVICES
-set nmos [layout::chain nfet [rules::get diff_margin] [list \
-    [list $gate_length $nmos_width] \
-    [list $gate_length $nmos_width] \
-    [list $keeper_nmos_length $nmos_width] \
-    [list $gate_length $nmos_width]]]
-set pmos [layout::chain pfet [rules::get diff_margin] [list \
+# The output inverter and the series stack share a chain in each row. The
+# gated branch follows past a gap on the state node, and the keeper PMOS
+# stands over its Y device, so that a longer keeper grows over the branch,
+# which has no PMOS.
+set stack_n [layout::chain nfet $margin [list $short_nmos $short_nmos $short_nmos]]
+set stack_p [layout::chain pfet $margin [list \
+    [list $gate_length $pmos_width] \
     [list $gate_length $pmos_width] \
     [list $gate_length $pmos_width]]]
-set inverter_x [dict get [lindex $nmos 3] left]
-set inverter_p [layout::device pfet $inverter_x $gate_length $pmos_width]
-
-# The keeper PMOS is narrower than its neighbours, so it shares no contact.
-# Its source diffusion is joined to the inverter's 0.05 um short of a
-# contact, keeping the two licons apart and the width step off both gates.
-set keeper_x [expr {$inverter_x - 0.05 - 2 * [rules::get contact_pitch] - $keeper_pmos_length}]
-set keeper_p [layout::device pfet $keeper_x $keeper_pmos_length $nmos_width]
+set branch_y [layout::device nfet 1.975 $gate_length $nmos_width]
+set branch_a [layout::device nfet 2.685 $gate_length $nmos_width]
+set branch_b [layout::device nfet 3.275 $gate_length $nmos_width]
+set keeper [layout::device pfet 1.975 $keeper_pmos_length $nmos_width]
 
 layout::flatten
 layout::frame
 
-lassign [layout::columns $nmos] ground_left nn state_n ground_right y_n
-lassign [layout::columns $pmos] power_left pp state_p
-set power_right [dict get $inverter_p source]
-set y_p [dict get $inverter_p drain]
-lassign [layout::gates $nmos] gate_b gate_a gate_keeper gate_inverter
-set keeper_p_gate [dict get $keeper_p gate]
-set keeper_p_top [dict get $keeper_p diff_top]
-set keeper_p_bottom [dict get $keeper_p diff_bottom]
+lassign [layout::columns $stack_n] y_n ground_left nn state_n
+lassign [layout::columns $stack_p] y_p power_left pp state_p
+lassign [layout::gates $stack_n] gate_inverter gate_b gate_a
+set stack_right [dict get [lindex $stack_n 2] right]
+set gate_y [dict get $branch_y gate]
+set ng_left [list [lindex [dict get $branch_y drain] 0] [lindex [dict get $branch_a source] 1]]
+set ground_right [list [lindex [dict get $branch_a drain] 0] [lindex [dict get $branch_b source] 1]]
+set ng_right [dict get $branch_b drain]
 
-layout::paint pdiff [dict get $keeper_p right] $keeper_p_bottom $inverter_x $keeper_p_top
+# STATE GAP
+# The gap makes room in the band for the state crossing and A's pad. The
+# keeper keeps a contact of its own, being narrower, and its diffusion joins
+# the stack's across the gap.
+layout::paint ndiff $stack_right [rules::get ndiff_bottom] [dict get $branch_y left] [rules::get ndiff_top]
+layout::paint pdiff $stack_right [dict get $keeper diff_bottom] [dict get $keeper left] [dict get $keeper diff_top]
+
+# BRANCH CONTACTS
+# The branch devices overlap by less than a contact, so each shared column is
+# painted as one contact.
+foreach column [list $ng_left $ground_right] {
+    lassign $column x1 x2
+    layout::paint ndiffc $x1 0.295 $x2 0.595
+    layout::paint locali $x1 0.215 $x2 $n_top
+}
 
 # RAIL STUBS
-foreach column [list $ground_left $ground_right] {
-    layout::source_stub $column VGND
-}
-foreach column [list $power_left $power_right] {
-    layout::source_stub $column VPWR
-}
-layout::paint locali [lindex [dict get $keeper_p drain] 0] [expr {$keeper_p_bottom - 0.02}] \
-    [lindex $power_right 1] [expr {$keeper_p_top + 0.02}]
+layout::source_stub $ground_left VGND
+layout::source_stub {3.26 3.43} VGND
+layout::source_stub $power_left VPWR
+layout::source_stub [dict get $keeper drain] VPWR
 
-# INPUT CONTACTS
-# B's contact moves left over its source column so that A's pad clears it.
-foreach gate [list $gate_b $gate_a $gate_inverter] {
+# GATE PADS
+# The inverter's pad moves over the Y column, clear of B's pad. A's pad lies
+# past the state crossing on a poly bar from the A gate, so that A passes
+# under the crossing in poly.
+foreach gate [list $gate_inverter $gate_b $gate_a $gate_y] {
     layout::gate_strap $gate
 }
-layout::gate_contact 0.285 0.235 [lindex $gate_b 1] 0.205 0.535
-layout::gate_contact 0.855 0.805 1.075 0.775 1.16
+layout::gate_contact 0.30 0.25 0.52 0.22 0.55
+layout::gate_contact 0.835 0.785 1.055 0.755 1.245
+layout::gate_contact 1.835 1.785 2.055 1.755 2.235
+layout::paint poly [lindex $gate_a 0] 0.845 1.785 1.015
+layout::gate_contact 2.485 [lindex $gate_y 0] 2.705 2.405 2.735
+layout::gate_contact 3.045 2.975 3.265 2.965 3.48
+layout::gate_contact 3.73 3.565 3.95 3.65 3.98
 
-# KEEPER GATE
-layout::paint poly 1.67 0.785 [lindex $keeper_p_gate 1] [expr {$keeper_p_bottom - 0.13}]
-layout::gate_contact 1.75 1.67 2.0 1.67 2.0
+# The Y pad's poly is filled up to the keeper's end cap. A keeper longer than
+# 0.15 um otherwise leaves a notch under it narrower than the poly spacing.
+layout::paint poly [lindex $gate_y 0] 1.095 2.705 [rules::get pdiff_bottom]
 
 # STATE NET
-set state_p_right [lindex [dict get $keeper_p source] 1]
-layout::state_net state [list [lindex $state_n 0] 1.50] [list [lindex $state_p 0] $state_p_right] \
-    {1.33 1.50} {2.17 2.34}
-set inverter_licon [expr {([lindex $gate_inverter 0] + [lindex $gate_inverter 1] - [rules::get contact_size]) / 2.0}]
-layout::gate_contact $inverter_licon [expr {$inverter_licon - 0.05}] [expr {$inverter_licon + 0.22}] \
-    2.17 [expr {$inverter_licon + 0.25}]
+layout::paint locali 1.415 0.505 1.585 1.435
+layout::paint locali 1.415 0.505 [lindex [dict get $branch_y source] 1] $n_top
+layout::paint locali [lindex $state_p 0] 1.655 [lindex [dict get $keeper source] 1] $p_top
+layout::net_label state locali 1.415 0.845 1.585 1.015
 
-# OUTPUT NET
-layout::mcon [lindex $y_n 0] 0.44
-layout::mcon [lindex $y_p 0] 1.43
-layout::paint metal1 [expr {[lindex $y_n 0] - 0.03}] 0.38 [expr {[lindex $y_n 1] + 0.03}] 1.66
-layout::mcon 1.75 0.845
-layout::paint metal1 1.69 0.815 [expr {[lindex $y_n 1] + 0.03}] 1.045
+# INVERTER GATE
+layout::paint locali 0.22 0.845 0.55 1.065
+layout::paint viali 0.38 0.875 0.55 1.045
+layout::paint metal1 0.35 0.815 0.58 1.105
+layout::paint metal1 0.565 0.815 0.705 1.325
+layout::paint metal1 0.565 1.185 1.615 1.325
+layout::paint viali 1.415 1.265 1.585 1.435
+layout::paint metal1 1.385 1.205 1.615 1.495
+
+# Y NET
+# Y's strips are joined on met1 along the cell edge, clear of the inverter's
+# pad, and Y reaches its pad on the first track.
+layout::paint metal1 0.07 0.38 0.21 1.66
+layout::mcon [lindex $y_n 0] 0.41
+layout::mcon [lindex $y_p 0] 1.46
+layout::paint metal1 0.135 0.435 2.545 0.575
+layout::paint metal1 2.405 0.435 2.545 0.815
+layout::mcon 2.465 0.845
+
+# B NET
+# B runs over the state crossing at pad height and rises to the top track
+# between the state landing and A's contact.
+layout::mcon 0.905 0.845
+layout::paint metal1 0.845 0.815 1.895 1.045
+layout::paint metal1 1.755 0.815 1.895 1.605
+layout::paint metal1 1.755 1.465 3.965 1.605
+layout::paint viali 3.765 0.845 3.935 1.015
+layout::paint metal1 3.735 0.785 3.965 1.605
+
+# A NET
+layout::paint viali 2.065 0.845 2.235 1.015
+layout::paint metal1 2.035 0.785 2.265 1.325
+layout::paint metal1 2.035 1.185 3.245 1.325
+layout::paint viali 3.045 0.845 3.215 1.015
+layout::paint metal1 3.015 0.785 3.245 1.325
+
+# NG NET
+layout::mcon 2.745 0.44
+layout::mcon [lindex $ng_right 0] 0.44
+layout::paint metal1 2.685 0.435 4.005 0.575
 
 # PINS
-layout::pin A locali 0.775 0.845 1.16 1.015 input signal
-layout::pin B locali 0.205 0.845 0.535 1.015 input signal
+# A is reached at x = 3.45 on the branch A pad, which is stretched for it.
+layout::pin A locali 2.965 0.845 3.48 1.015 input signal
+layout::pin B locali 0.755 0.845 1.245 1.015 input signal
 layout::pin Y locali [lindex $y_n 0] 0.215 [lindex $y_n 1] 0.675 output signal
 layout::power_pins
+
+# INNER NET NAMES
+# These come after the pins, since a port is made from the first label in its
+# box and the pp label lies inside the VPB box.
+foreach {net column bottom top} [list ng $ng_left 0.505 $n_top nn $nn 0.505 $n_top pp $pp 1.235 1.405] {
+    lassign $column x1 x2
+    layout::net_label $net locali $x1 $bottom $x2 $top
+}
