@@ -74,10 +74,17 @@ along the row decides what can be wired on li1.
 - Poly pads keep 0.21 um from any other gate's poly, including the endcaps
   of a long keeper gate, which reach 0.13 um into the band.
 
-Cross-coupled pairs, such as a C-element's output inverter and keeper,
-cannot be wired on the single track. In chime_c2_1 the keeper's gate reaches
-Y on met1, and Y's two strips are joined by a met1 strap that is also part
-of its pin.
+Cross-coupled pairs, such as a C-element's output inverter and its feedback
+gates, cannot be wired on the single track. In chime_c2_1 the output
+inverter and the series stack share a chain, and the gated branch follows
+past a 0.52 um gap on the state node. The keeper PMOS stands over the
+branch's Y device and shares its gate, so a longer keeper grows over the
+branch, where the PMOS row is empty, and the same drawing holds for keeper
+lengths from 0.15 to 0.5 um. In the band the state node crosses on li, and A
+passes under the crossing on a poly bar to a pad beyond it, so that only Y,
+B and the state run need met1 there. Y's two strips are joined on met1 along
+the cell edge. The gap and the openings at the branch pads make the cell 9
+sites wide.
 
 Pins
 ----
