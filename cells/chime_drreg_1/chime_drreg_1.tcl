@@ -200,8 +200,14 @@ set bar {0.795 1.045}
 # FALSE RAIL: Q0
 # Q0's strips are joined across the band on their own column, and a run
 # along the band reaches the NG0 pad, moved left over the chain break.
+# The pads at both ends keep their licons 0.235 um from the cell edge, so that
+# the nitride cut clears the neighbour's, and the output straps beside them
+# step away by 0.02 and 0.01 um, overlapping their strips by a contact's
+# height so that the step leaves no narrow neck.
 lassign $q0_n q0_x1 q0_x2
-layout::paint locali $q0_x1 $n_li_top $q0_x2 $p_li_bottom
+set q0_x1 [expr {$q0_x1 + 0.02}]
+set q0_x2 [expr {$q0_x2 + 0.02}]
+layout::paint locali $q0_x1 [expr {$n_li_top - $size}] $q0_x2 [expr {$p_li_bottom + $size}]
 set ng0_licon [expr {[lindex $gate_g0 0] - 0.21}]
 layout::gate_contact $ng0_licon [expr {$ng0_licon - 0.05}] [lindex $gate_g0 1] \
     [expr {$ng0_licon - $li_end}] [expr {$ng0_licon + $size + $li_end}]
@@ -221,7 +227,7 @@ layout::paint locali $state0_via $keeper_li_bottom [expr {max($x2, [lindex $stat
 layout::paint viali $state0_via $t4_via [expr {$state0_via + $size}] [expr {$t4_via + $size}]
 layout::paint metal1 [expr {$state0_via - 0.06}] [expr {$t4_via - 0.03}] \
     [expr {$state0_via + $size + 0.06}] [expr {$t4_via + $size + 0.03}]
-set q0_pad [expr {[lindex $gate_q0 0] - 0.21}]
+set q0_pad [expr {[lindex $gate_q0 0] - 0.19}]
 layout::gate_contact $q0_pad [expr {$q0_pad - 0.05}] [lindex $gate_q0 1] \
     [expr {$q0_pad - $li_end}] [expr {$q0_pad + $size + $li_end}]
 layout::paint viali $q0_pad $pad_bottom [expr {$q0_pad + $size}] $pad_top
@@ -371,6 +377,8 @@ layout::paint viali $state1_x $t4_via [expr {$state1_x + $size}] [expr {$t4_via 
 layout::paint metal1 [expr {$state1_x - 0.06}] [expr {$t4_via - 0.03}] [expr {$state1_x + $size + 0.06}] [expr {$t4_via + $size + 0.03}]
 set state1_via [expr {$state1_x - 0.06}]
 lassign $q1_n q1_x1 q1_x2
+set q1_x1 [expr {$q1_x1 - 0.01}]
+set q1_x2 [expr {$q1_x2 - 0.01}]
 set q1_pad [expr {$q1_x2 + 0.25}]
 layout::gate_contact $q1_pad [lindex $gate_q1 0] [expr {$q1_pad + $size + 0.05}] \
     [expr {$q1_pad - $li_end}] [expr {$q1_pad + $size + $li_end}]
@@ -384,7 +392,7 @@ layout::net_label state1 locali $x1 $pad_bottom $x2 $pad_top
 set ng1_licon [expr {$x2 + 0.25}]
 layout::gate_contact $ng1_licon [lindex $gate_g1 0] [expr {$ng1_licon + $size + 0.05}] \
     [expr {$ng1_licon - $li_end}] [expr {$ng1_licon + $size + $li_end}]
-layout::paint locali $q1_x1 $n_li_top $q1_x2 $p_li_bottom
+layout::paint locali $q1_x1 [expr {$n_li_top - $size}] $q1_x2 [expr {$p_li_bottom + $size}]
 layout::paint locali [expr {$ng1_licon - $li_end}] $pad_bottom $q1_x2 $pad_top
 layout::paint viali $q1_x1 $t3_via $q1_x2 [expr {$t3_via + $size}]
 layout::paint metal1 [expr {$q1_x1 - 0.06}] [expr {$t3_via - 0.03}] [expr {$q1_x2 + 0.06}] [expr {$t3_via + $size + 0.03}]
@@ -410,7 +418,7 @@ foreach {x1 x2 level} [list \
 layout::pin D1 locali [lindex $d1_riser 0] $pad_bottom [lindex $d1_riser 1] $riser_top input signal
 layout::pin D0 locali [lindex $d0_riser 0] $pad_bottom [lindex $d0_riser 1] $riser_top input signal
 layout::pin EN locali [lindex $en_riser 0] $pad_bottom [lindex $en_riser 1] $riser_top input signal
-layout::pin Q1 locali $q1_x1 [expr {$n_bottom - $overhang}] $q1_x2 $n_li_top output signal
-layout::pin Q0 locali $q0_x1 [expr {$n_bottom - $overhang}] $q0_x2 $n_li_top output signal
+layout::pin Q1 locali [lindex $q1_n 0] [expr {$n_bottom - $overhang}] [lindex $q1_n 1] $n_li_top output signal
+layout::pin Q0 locali [lindex $q0_n 0] [expr {$n_bottom - $overhang}] [lindex $q0_n 1] $n_li_top output signal
 layout::pin V locali [lindex $v_n 0] $n_li_top [lindex $v_n 1] $p_li_bottom output signal
 layout::power_pins
