@@ -12,15 +12,15 @@ set short_pmos [list $gate_length $pmos_width]
 
 # OPENINGS
 # The valid_n contact is opened so that its strap crosses the band between
-# the V0 and V1 pads, and the V1 to EN1 junction so that the EN1 pad clears
-# the V1 pad. Each rail's ng contact is opened so that the D and EN risers,
-# with the EN via, fit between the D device and the EN device's VPWR tab.
-set valid_opening 0.40
+# the V0 and V1 pads, the V1 to EN1 junction so that the EN1 pad clears the
+# V1 pad, and the true rail's ng contact so that the EN1 and D1 pads clear
+# each other.
+set valid_opening 0.18
 set enable_opening 0.18
-set input_opening0 0.20
-set input_opening1 0.17
+set input_opening0 0
+set input_opening1 0.14
 
-layout::begin chime_drreg_1 24
+layout::begin chime_drreg_1 23
 
 # NMOS ROW
 # Left to right: the false rail's inverter, gated keeper pair and inputs,
@@ -124,8 +124,9 @@ foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 $pv1 [lin
 
 # Inner nodes that carry no external connection lose their contacts: the
 # p nodes of the pull-up stacks, pv of the NOR2, and the D devices' state
-# side, which reaches the keeper's contact through the joint. The freed PMOS
-# row carries the D and EN risers.
+# side, which reaches the keeper's contact through the joint. EN1P's VPWR
+# side is reached through V1P's contact. The freed PMOS row carries the D
+# and EN risers.
 set inset [expr {($pitch - $size) / 2.0}]
 foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 [lindex $p_a1 0] [lindex $p_a1 1]] {
     set x1 [lindex [dict get $left gate] 1]
@@ -136,26 +137,28 @@ foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 [lindex $
     erase locali
     layout::paint pdiff $x1 $p_bottom $x2 $p_top
 }
-foreach {device side} [list [lindex $p_a0 0] source [lindex $p_a1 1] drain] {
+foreach {device side} [list [lindex $p_a0 0] source [lindex $p_a1 1] drain [lindex $p_a1 0] source] {
     lassign [dict get $device $side] x1 x2
-    layout::box [expr {$x1 - $inset}] $p_bottom [expr {$x2 + $inset}] $p_top
+    if {$side eq "source"} {
+        set x2 [expr {$x2 + $inset}]
+    } else {
+        set x1 [expr {$x1 - $inset}]
+    }
+    layout::box $x1 $p_bottom $x2 $p_top
     erase pdiffc
-    layout::box [expr {$x1 - $inset}] [expr {$p_bottom - 0.02}] [expr {$x2 + $inset}] [expr {$p_top + 0.02}]
+    layout::box $x1 [expr {$p_bottom - 0.02}] $x2 [expr {$p_top + 0.02}]
     erase locali
-    layout::paint pdiff [expr {$x1 - $inset}] $p_bottom [expr {$x2 + $inset}] $p_top
+    layout::paint pdiff $x1 $p_bottom $x2 $p_top
 }
 
 # The NMOS contacts on either side of an opening become one.
-foreach {left right} [list [lindex $a0 0] [lindex $a0 1] $nv1_n [lindex $a1 0] [lindex $a1 0] [lindex $a1 1]] {
+foreach {left right} [list [lindex $a0 0] [lindex $a0 1] $nv0_n $nv1_n $nv1_n [lindex $a1 0] \
+                          [lindex $a1 0] [lindex $a1 1]] {
     set x1 [lindex [dict get $left drain] 0]
     set x2 [lindex [dict get $right source] 1]
     layout::paint ndiffc $x1 [expr {$n_bottom + $inset}] $x2 [expr {$n_top - $inset}]
     layout::paint locali $x1 [expr {$n_bottom - 0.02}] $x2 [expr {$n_top + 0.02}]
 }
-set x1 [lindex [dict get $pv1 drain] 0]
-set x2 [lindex [dict get [lindex $p_a1 0] source] 1]
-layout::paint pdiffc $x1 [expr {$p_bottom + $inset}] $x2 [expr {$p_top - $inset}]
-layout::paint locali $x1 [expr {$p_bottom - 0.02}] $x2 [expr {$p_top + 0.02}]
 
 # RAIL STUBS
 foreach column [list $ground_q0 $ground_a0 $ground_en $ground_v $ground_v0 \
@@ -202,7 +205,7 @@ set bar {0.795 1.045}
 # along the band reaches the NG0 pad, moved left over the chain break.
 # The pads at both ends keep their licons 0.235 um from the cell edge, so that
 # the nitride cut clears the neighbour's, and the output straps beside them
-# step away by 0.02 and 0.01 um, overlapping their strips by a contact's
+# step away by 0.02 um, overlapping their strips by a contact's
 # height so that the step leaves no narrow neck.
 lassign $q0_n q0_x1 q0_x2
 set q0_x1 [expr {$q0_x1 + 0.02}]
@@ -257,7 +260,8 @@ layout::paint locali [lindex $d0_riser 0] $pad_bottom [lindex $d0_riser 1] $rise
 
 # FALSE RAIL: ENABLE
 # The enable contact at the end of the D0 chain reaches the band, where its
-# via stands clear of the state via on T4.
+# via stands clear of the state via on T4, runs on T2 and drops to T1 past
+# the ng0 via to reach the NEN contact.
 lassign $enable0 x1 x2
 set enable0_via [expr {[lindex $state0_n 1] + 0.375}]
 set x3 [expr {$enable0_via + 0.06}]
@@ -265,53 +269,62 @@ layout::paint locali $x1 $n_li_top $x2 $pad_top
 layout::paint locali $x1 $pad_bottom [expr {$x3 + $size}] $pad_top
 layout::paint viali $x3 $pad_bottom [expr {$x3 + $size}] $pad_top
 layout::paint metal1 $enable0_via [expr {$pad_bottom - 0.03}] [expr {$enable0_via + 0.29}] [expr {$pad_top + 0.03}]
+set drop0 [expr {[lindex $ng0_mid 1] + 0.06 + 0.14}]
+layout::paint metal1 $enable0_via [lindex $t2 0] [expr {$drop0 + 0.14}] [lindex $t2 1]
+layout::paint metal1 $drop0 [lindex $t1 0] [expr {$drop0 + 0.14}] [lindex $t2 1]
 lassign $enable_en x1 x2
-layout::paint locali $x1 $n_li_top $x2 $pad_top
-layout::paint viali $x1 $pad_bottom $x2 $pad_top
-layout::paint metal1 [expr {$x1 - 0.06}] [expr {$pad_bottom - 0.03}] [expr {$x2 + 0.06}] [expr {$pad_top + 0.03}]
-layout::paint metal1 $enable0_via [lindex $t2 0] [expr {$x2 + 0.06}] [lindex $t2 1]
 layout::mcon $x1 $t1_via
 set enable_via [list [expr {$x1 - 0.06}] [expr {$x2 + 0.06}]]
+layout::paint metal1 $drop0 [lindex $t1 0] [lindex $enable_via 1] [lindex $t1 1]
 layout::net_label enable locali $x1 $n_bottom $x2 $n_top
 
 # EN
 # NGEN0, D0P's partner EN0P and the shared NEN form one poly group. Its pad
-# sits beside the D0 pad, and the EN pin rises over EN0P's freed p0 side.
+# sits over the NEN contact, and the EN pin rises where no PMOS lies.
 layout::paint poly [lindex $gate_en 0] $n_top [lindex $gate_en 1] [lindex $bar 1]
 layout::paint poly [lindex $gate_gen0 0] [lindex $bar 0] [lindex $gate_en 1] [lindex $bar 1]
-set en_licon [expr {[lindex $gate_gen0 0] - 0.09}]
-layout::gate_contact $en_licon [expr {$en_licon - 0.05}] [expr {$en_licon + $size + 0.05}] \
+set en_licon [expr {[lindex $gate_en 1] + 0.03}]
+layout::gate_contact $en_licon [lindex $gate_en 0] [expr {$en_licon + $size + 0.05}] \
     [expr {$en_licon - $li_end}] [expr {$en_licon + $size + $li_end}]
-set en_riser {3.335 3.505}
+set en_pin 3.91
+set en_riser [list [expr {$en_pin - 0.025}] [expr {$en_pin + 0.145}]]
 layout::paint locali [lindex $en_riser 0] $pad_bottom [lindex $en_riser 1] $riser_top
 layout::paint viali [lindex $en_riser 0] $t4_via [lindex $en_riser 1] [expr {$t4_via + $size}]
 layout::paint metal1 [expr {[lindex $en_riser 0] - 0.06}] [expr {$t4_via - 0.03}] \
     [expr {[lindex $en_riser 1] + 0.06}] [expr {$t4_via + $size + 0.03}]
 
 # VALIDITY: V AND ITS INVERTER PAD
+# V's strap widens along the band to the next access column.
 lassign $v_n x1 x2
-layout::paint locali $x1 $n_li_top $x2 $p_li_bottom
+set v_pin [expr {0.23 + 0.46 * ceil(($x1 - 0.23) / 0.46)}]
+set x2 [expr {max($x2, $v_pin + 0.005)}]
+set v_strap [list $x1 $x2]
+layout::paint locali $x1 $n_li_top [lindex $v_n 1] $p_li_bottom
+layout::paint locali $x1 $pad_bottom $x2 $pad_top
 set nv_licon [expr {$x2 + 0.25}]
 layout::gate_contact $nv_licon [lindex $gate_v 0] [expr {$nv_licon + $size + 0.05}] \
     [expr {$nv_licon - $li_end}] [expr {$nv_licon + $size + $li_end}]
 
 # VALIDITY: VALID_N
-# valid_n stays on li1. V0P's contact drops into the band to the inverter's
-# pad, and the NMOS contact, opened between the V0 and V1 pads, rises over
-# the freed pv node and V0P's gate to meet it.
+# valid_n stays on li1. It drops into the band beside V0P's contact to the
+# inverter's pad, and the NMOS contact, opened between the V0 and V1 pads,
+# rises over the freed pv node and V0P's gate to meet it.
 lassign $valid_n_p vx1 vx2
-layout::paint locali [expr {$nv_licon - $li_end}] $pad_bottom $vx2 $pad_top
-layout::paint locali $vx1 $pad_top $vx2 $p_li_bottom
+set drop_x1 [expr {$vx1 - 0.22}]
+set drop_x2 [expr {$vx1 - 0.05}]
+layout::paint locali [expr {$nv_licon - $li_end}] $pad_bottom $drop_x2 $pad_top
+layout::paint locali $drop_x1 $pad_top $drop_x2 1.445
+layout::paint locali $drop_x2 $p_li_bottom $vx1 1.445
 lassign [dict get $nv0_n drain] x1 -
 lassign [dict get $nv1_n source] cx1 cx2
 layout::paint locali $x1 [expr {$n_bottom - $overhang}] $cx2 $n_li_top
 layout::paint locali $cx1 $n_li_top $cx2 1.445
-layout::paint locali $vx1 1.445 $cx2 $p_li_top
+layout::paint locali $drop_x1 1.445 $cx2 $p_li_top
 layout::net_label valid_n locali $cx1 $pad_bottom $cx2 $pad_top
 
 # VALIDITY: Q0 AND Q1 PADS
-set v0_licon [expr {$vx2 + 0.25}]
-layout::gate_contact $v0_licon [lindex $gate_v0 0] [expr {$v0_licon + $size + 0.05}] \
+set v0_licon [expr {$drop_x2 + 0.25}]
+layout::gate_contact $v0_licon [expr {min([lindex $gate_v0 0], $v0_licon - 0.05)}] [expr {$v0_licon + $size + 0.05}] \
     [expr {$v0_licon - $li_end}] [expr {$v0_licon + $size + $li_end}]
 set v1_licon [expr {$cx2 + 0.25}]
 layout::gate_contact $v1_licon [lindex $gate_v1 0] [expr {$v1_licon + $size + 0.05}] \
@@ -327,7 +340,7 @@ set en1_licon [expr {$v1_licon + 0.50}]
 layout::gate_contact $en1_licon [expr {$en1_licon - 0.05}] \
     [expr {max($en1_licon + $size + 0.05, [lindex $gate_gen1 1])}] \
     [expr {$en1_licon - $li_end}] [expr {$en1_licon + $size + $li_end}]
-set en1_riser [list [expr {[lindex $ground_v1 1] + 0.17}] [expr {[lindex $ground_v1 1] + 0.34}]]
+set en1_riser [list [expr {$v1_licon + $size + $li_end + 0.17}] [expr {$v1_licon + $size + $li_end + 0.34}]]
 layout::paint locali [lindex $en1_riser 0] $pad_bottom [lindex $en1_riser 1] $riser_top
 layout::paint viali [lindex $en1_riser 0] $t4_via [lindex $en1_riser 1] [expr {$t4_via + $size}]
 layout::paint metal1 [expr {[lindex $en1_riser 0] - 0.06}] [expr {$t4_via - 0.03}] \
@@ -341,7 +354,7 @@ layout::paint poly [lindex $gate_gd1 0] [lindex $bar 0] [lindex $gate_d1 1] [lin
 set d1_licon [expr {([lindex $gate_gd1 0] + [lindex $gate_gd1 1] - $size) / 2.0}]
 layout::gate_contact $d1_licon [expr {$d1_licon - 0.05}] [expr {$d1_licon + $size + 0.05}] \
     [expr {$d1_licon - $li_end}] [expr {$d1_licon + $size + $li_end}]
-set d1_pin 8.05
+set d1_pin 7.59
 set d1_riser [list [expr {$d1_pin - 0.085}] [expr {$d1_pin + 0.085}]]
 layout::paint locali [lindex $d1_riser 0] $pad_bottom [lindex $d1_riser 1] $riser_top
 
@@ -377,8 +390,8 @@ layout::paint viali $state1_x $t4_via [expr {$state1_x + $size}] [expr {$t4_via 
 layout::paint metal1 [expr {$state1_x - 0.06}] [expr {$t4_via - 0.03}] [expr {$state1_x + $size + 0.06}] [expr {$t4_via + $size + 0.03}]
 set state1_via [expr {$state1_x - 0.06}]
 lassign $q1_n q1_x1 q1_x2
-set q1_x1 [expr {$q1_x1 - 0.01}]
-set q1_x2 [expr {$q1_x2 - 0.01}]
+set q1_x1 [expr {$q1_x1 - 0.02}]
+set q1_x2 [expr {$q1_x2 - 0.02}]
 set q1_pad [expr {$q1_x2 + 0.25}]
 layout::gate_contact $q1_pad [lindex $gate_q1 0] [expr {$q1_pad + $size + 0.05}] \
     [expr {$q1_pad - $li_end}] [expr {$q1_pad + $size + $li_end}]
@@ -406,8 +419,7 @@ set en1_via [list [expr {[lindex $en1_riser 0] - 0.06}] [expr {[lindex $en1_rise
 foreach {x1 x2 level} [list \
     [expr {$q0_x1 - 0.06}] [expr {$enable0_via - $step}] $t3_low \
     [expr {$state0_via + $size + 0.06 + $step}] [expr {$d0_pin - 0.145 - 0.11}] $t3_high \
-    [expr {$enable0_via + 0.29 + $step}] [expr {[lindex $enable_via 0] - $step}] $t3_low \
-    [expr {[lindex $en_via 1] + $step}] [expr {$v0_licon + $size + 0.03}] $t3_high \
+    [expr {$enable0_via + 0.29 + $step}] [expr {$v0_licon + $size + 0.03}] $t3_low \
     [expr {$v1_licon - 0.03}] [expr {$enable1_via - $step}] $t3_low \
     [expr {$d1_pin + 0.145 + 0.11}] [expr {$state1_via - $step}] $t3_high \
     [expr {$enable1_via + 0.29 + $step}] [expr {$q1_x2 + 0.06}] $t3_low] {
@@ -420,5 +432,5 @@ layout::pin D0 locali [lindex $d0_riser 0] $pad_bottom [lindex $d0_riser 1] $ris
 layout::pin EN locali [lindex $en_riser 0] $pad_bottom [lindex $en_riser 1] $riser_top input signal
 layout::pin Q1 locali [lindex $q1_n 0] [expr {$n_bottom - $overhang}] [lindex $q1_n 1] $n_li_top output signal
 layout::pin Q0 locali [lindex $q0_n 0] [expr {$n_bottom - $overhang}] [lindex $q0_n 1] $n_li_top output signal
-layout::pin V locali [lindex $v_n 0] $n_li_top [lindex $v_n 1] $p_li_bottom output signal
+layout::pin V locali [lindex $v_strap 0] $n_li_top [lindex $v_strap 1] $p_li_bottom output signal
 layout::power_pins
