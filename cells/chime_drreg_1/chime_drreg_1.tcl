@@ -13,28 +13,25 @@ set short_pmos [list $gate_length $pmos_width]
 # OPENINGS
 # The valid_n contact is opened so that its strap crosses the band between
 # the V0 and V1 pads, the V1 to EN1 junction so that the EN1 pad clears the
-# V1 pad, and the true rail's ng contact so that the EN1 and D1 pads clear
+# V1 pad, and the true rail's ng1 contact so that the EN1 and D1 pads clear
 # each other.
 set valid_opening 0.18
 set enable_opening 0.18
-set input_opening0 0
-set input_opening1 0.14
+set input_opening 0.14
 
 layout::begin chime_drreg_1 23
 
 # NMOS ROW
-# Left to right: the false rail's inverter, gated keeper pair and inputs,
-# the shared EN device, the NOR2 with its inverter, and the true rail
-# mirrored.
+# Left to right: the false rail's inverter, its Q0 and D0 devices around
+# state0, its gated-branch D0 and EN devices with the shared NEN, the
+# validity inverter and NOR2, and the true rail mirrored.
 set x $margin
-set c0 [layout::chain nfet $x [list $short_nmos]]
-set x [expr {[dict get [lindex $c0 end] right] + $break}]
-set b0 [layout::chain nfet $x [list $short_nmos $short_nmos]]
-set x [expr {[dict get [lindex $b0 end] right] + $break}]
-set gd0_n [layout::device nfet $x $gate_length $nmos_width]
-set x [expr {[dict get $gd0_n right] - $pitch + $input_opening0}]
-set a0 [concat [list $gd0_n] [layout::chain nfet $x [list $short_nmos $short_nmos]]]
-set x [expr {[dict get [lindex $a0 end] right] + $break}]
+set inverter0 [layout::chain nfet $x [list $short_nmos]]
+set x [expr {[dict get [lindex $inverter0 end] right] + $break}]
+set stack0 [layout::chain nfet $x [list $short_nmos $short_nmos]]
+set x [expr {[dict get [lindex $stack0 end] right] + $break}]
+set branch0 [layout::chain nfet $x [list $short_nmos $short_nmos $short_nmos]]
+set x [expr {[dict get [lindex $branch0 end] right] + $break}]
 set nv_n [layout::device nfet $x $gate_length $nmos_width]
 set x [expr {[dict get $nv_n right] + $break}]
 set nv0_n [layout::device nfet $x $gate_length $nmos_width]
@@ -42,93 +39,88 @@ set x [expr {[dict get $nv0_n right] - $pitch + $valid_opening}]
 set nv1_n [layout::device nfet $x $gate_length $nmos_width]
 set x [expr {[dict get $nv1_n right] - $pitch + $enable_opening}]
 set gen1_n [layout::device nfet $x $gate_length $nmos_width]
-set x [expr {[dict get $gen1_n right] - $pitch + $input_opening1}]
-set a1 [list $gen1_n [layout::device nfet $x $gate_length $nmos_width]]
-set x [expr {[dict get [lindex $a1 end] right] + $break}]
-set b1 [layout::chain nfet $x [list $short_nmos $short_nmos]]
-set x [expr {[dict get [lindex $b1 end] right] + $break}]
-set c1 [layout::chain nfet $x [list $short_nmos]]
+set x [expr {[dict get $gen1_n right] - $pitch + $input_opening}]
+set branch1 [list $gen1_n [layout::device nfet $x $gate_length $nmos_width]]
+set x [expr {[dict get [lindex $branch1 end] right] + $break}]
+set stack1 [layout::chain nfet $x [list $short_nmos $short_nmos]]
+set x [expr {[dict get [lindex $stack1 end] right] + $break}]
+set inverter1 [layout::chain nfet $x [list $short_nmos]]
 
-lassign [layout::gates $c0] gate_q0
-lassign [layout::gates $b0] gate_g0 gate_d0
-lassign [layout::gates $a0] gate_gd0 gate_gen0 gate_en
+lassign [layout::gates $inverter0] gate_q0
+lassign [layout::gates $stack0] gate_g0 gate_d0
+lassign [layout::gates $branch0] gate_gd0 gate_gen0 gate_en
 set gate_v [dict get $nv_n gate]
 set gate_v0 [dict get $nv0_n gate]
 set gate_v1 [dict get $nv1_n gate]
-lassign [layout::gates $a1] gate_gen1 gate_gd1
-lassign [layout::gates $b1] gate_d1 gate_g1
-lassign [layout::gates $c1] gate_q1
+lassign [layout::gates $branch1] gate_gen1 gate_gd1
+lassign [layout::gates $stack1] gate_d1 gate_g1
+lassign [layout::gates $inverter1] gate_q1
 
 # PMOS ROW
-# Each keeper sits over its gated-branch Q device, with its VPWR contact
-# fixed beside the inverter and its length growing toward the state side,
-# where its diffusion joins the D device's 0.05 um short of a contact.
-set pq0 [layout::device pfet [dict get [lindex $c0 0] left] $gate_length $pmos_width]
+# Each keeper sits over its gated-branch Q device with its VPWR contact
+# fixed beside the inverter, so that its length grows toward the state side.
+set pq0 [layout::device pfet [dict get [lindex $inverter0 0] left] $gate_length $pmos_width]
 set pk0 [layout::device pfet [expr {[lindex $gate_g0 0] - $pitch}] \
     $keeper_pmos_length $keeper_width]
-set p_a0 [list [layout::device pfet [dict get [lindex $a0 0] left] $gate_length $pmos_width] \
-    [layout::device pfet [dict get [lindex $a0 1] left] $gate_length $pmos_width]]
+set inputs0_p [layout::chain pfet [dict get [lindex $branch0 0] left] [list $short_pmos $short_pmos]]
 set pv [layout::device pfet [dict get $nv_n left] $gate_length $pmos_width]
 set pv0 [layout::device pfet [dict get $nv0_n left] $gate_length $pmos_width]
 set pv1 [layout::device pfet [dict get $nv1_n left] $gate_length $pmos_width]
-set p_a1 [list [layout::device pfet [dict get [lindex $a1 0] left] $gate_length $pmos_width] \
-    [layout::device pfet [dict get [lindex $a1 1] left] $gate_length $pmos_width]]
+set inputs1_p [list [layout::device pfet [dict get [lindex $branch1 0] left] $gate_length $pmos_width] \
+    [layout::device pfet [dict get [lindex $branch1 1] left] $gate_length $pmos_width]]
 set pk1 [layout::device pfet [expr {[lindex $gate_g1 1] - $keeper_pmos_length - $pitch}] \
     $keeper_pmos_length $keeper_width]
-set pq1 [layout::device pfet [dict get [lindex $c1 0] left] $gate_length $pmos_width]
+set pq1 [layout::device pfet [dict get [lindex $inverter1 0] left] $gate_length $pmos_width]
 
 layout::flatten
 layout::frame
 
 # COLUMNS
-lassign [layout::columns $c0] ground_q0 q0_n
-lassign [layout::columns $b0] ng0_end state0_n enable0
-lassign [layout::columns $a0] ground_a0 ng0_mid ground_en enable_en
+lassign [layout::columns $inverter0] ground_q0 q0_n
+lassign [layout::columns $stack0] ng0_end state0_n enable0
+lassign [layout::columns $branch0] ground_a0 ng0_mid ground_en enable_en
 lassign [layout::columns [list $nv_n]] v_n ground_v
 set ground_v0 [dict get $nv0_n source]
-lassign [layout::columns $a1] ground_v1 ng1_mid ground_a1
-lassign [layout::columns $b1] enable1 state1_n ng1_end
-lassign [layout::columns $c1] q1_n ground_q1
+set ng1_mid [dict get [lindex $branch1 0] drain]
+set ground_a1 [dict get [lindex $branch1 1] drain]
+lassign [layout::columns $stack1] enable1 state1_n ng1_end
+lassign [layout::columns $inverter1] q1_n ground_q1
 set power_q0 [dict get $pq0 source]
-set q0_p [dict get $pq0 drain]
 set power_k0 [dict get $pk0 source]
 set state0_p [dict get $pk0 drain]
-set power_en0 [dict get [lindex $p_a0 1] drain]
-set v_p [dict get $pv source]
+set power_en0 [dict get [lindex $inputs0_p 1] drain]
 set power_v [dict get $pv drain]
 set valid_n_p [dict get $pv0 source]
-set power_en1 [dict get [lindex $p_a1 0] source]
 set state1_p [dict get $pk1 source]
 set power_k1 [dict get $pk1 drain]
-set q1_p [dict get $pq1 source]
 set power_q1 [dict get $pq1 drain]
 
 # WIDTH STEPS AND OPENINGS
-# Diffusion fills the openings and the keeper joints. The keepers' joints run
-# at the keeper's width, 0.05 um or more from the wider device's contact.
+# Diffusion fills the openings, and each keeper's diffusion runs on at its
+# own width to the D device, so that the width step lies 0.29 um or more
+# from both gates.
 set p_keeper_bottom [dict get $pk0 diff_bottom]
 set p_top [rules::get pdiff_top]
 set n_bottom [rules::get ndiff_bottom]
 set n_top [rules::get ndiff_top]
 set p_bottom [rules::get pdiff_bottom]
-layout::paint pdiff [dict get $pk0 right] $p_keeper_bottom [dict get [lindex $p_a0 0] left] $p_top
-layout::paint pdiff [dict get [lindex $p_a1 1] right] $p_keeper_bottom [dict get $pk1 left] $p_top
-foreach {left right} [list [lindex $a0 0] [lindex $a0 1] $nv0_n $nv1_n $nv1_n [lindex $a1 0] \
-                          [lindex $a1 0] [lindex $a1 1]] {
+layout::paint pdiff [dict get $pk0 right] $p_keeper_bottom [dict get [lindex $inputs0_p 0] left] $p_top
+layout::paint pdiff [dict get [lindex $inputs1_p 1] right] $p_keeper_bottom [dict get $pk1 left] $p_top
+set openings [list $nv0_n $nv1_n $nv1_n [lindex $branch1 0] [lindex $branch1 0] [lindex $branch1 1]]
+foreach {left right} $openings {
     layout::paint ndiff [dict get $left right] $n_bottom [dict get $right left] $n_top
 }
-foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 $pv1 [lindex $p_a1 0] \
-                          [lindex $p_a1 0] [lindex $p_a1 1]] {
+foreach {left right} [list $pv0 $pv1 $pv1 [lindex $inputs1_p 0] [lindex $inputs1_p 0] [lindex $inputs1_p 1]] {
     layout::paint pdiff [dict get $left right] $p_bottom [dict get $right left] $p_top
 }
 
-# Inner nodes that carry no external connection lose their contacts: the
-# p nodes of the pull-up stacks, pv of the NOR2, and the D devices' state
-# side, which reaches the keeper's contact through the joint. EN1P's VPWR
-# side is reached through V1P's contact. The freed PMOS row carries the D
-# and EN risers.
+# INNER CONTACTS REMOVED
+# The p nodes, pv and the D devices' state side carry no connection of
+# their own, and EN1P's VPWR side is reached through V1P's contact. The
+# freed PMOS row carries the D and EN risers.
 set inset [expr {($pitch - $size) / 2.0}]
-foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 [lindex $p_a1 0] [lindex $p_a1 1]] {
+foreach {left right} [list [lindex $inputs0_p 0] [lindex $inputs0_p 1] $pv0 $pv1 \
+                          [lindex $inputs1_p 0] [lindex $inputs1_p 1]] {
     set x1 [lindex [dict get $left gate] 1]
     set x2 [lindex [dict get $right gate] 0]
     layout::box $x1 $p_bottom $x2 $p_top
@@ -137,7 +129,8 @@ foreach {left right} [list [lindex $p_a0 0] [lindex $p_a0 1] $pv0 $pv1 [lindex $
     erase locali
     layout::paint pdiff $x1 $p_bottom $x2 $p_top
 }
-foreach {device side} [list [lindex $p_a0 0] source [lindex $p_a1 1] drain [lindex $p_a1 0] source] {
+foreach {device side} [list [lindex $inputs0_p 0] source [lindex $inputs1_p 1] drain \
+                           [lindex $inputs1_p 0] source] {
     lassign [dict get $device $side] x1 x2
     if {$side eq "source"} {
         set x2 [expr {$x2 + $inset}]
@@ -152,8 +145,7 @@ foreach {device side} [list [lindex $p_a0 0] source [lindex $p_a1 1] drain [lind
 }
 
 # The NMOS contacts on either side of an opening become one.
-foreach {left right} [list [lindex $a0 0] [lindex $a0 1] $nv0_n $nv1_n $nv1_n [lindex $a1 0] \
-                          [lindex $a1 0] [lindex $a1 1]] {
+foreach {left right} $openings {
     set x1 [lindex [dict get $left drain] 0]
     set x2 [lindex [dict get $right source] 1]
     layout::paint ndiffc $x1 [expr {$n_bottom + $inset}] $x2 [expr {$n_top - $inset}]
@@ -201,12 +193,11 @@ set riser_top 1.66
 set bar {0.795 1.045}
 
 # FALSE RAIL: Q0
-# Q0's strips are joined across the band on their own column, and a run
-# along the band reaches the NG0 pad, moved left over the chain break.
-# The pads at both ends keep their licons 0.235 um from the cell edge, so that
-# the nitride cut clears the neighbour's, and the output straps beside them
-# step away by 0.02 um, overlapping their strips by a contact's
-# height so that the step leaves no narrow neck.
+# Q0's strips are joined across the band, and a run along the band reaches
+# the NG0 pad over the chain break. The inverter pads at both cell ends keep
+# their licons 0.235 um from the edge, so that the nitride cut clears the
+# neighbour's. The output straps beside them step 0.02 um away and overlap
+# their strips by a contact's height, which leaves no narrow neck.
 lassign $q0_n q0_x1 q0_x2
 set q0_x1 [expr {$q0_x1 + 0.02}]
 set q0_x2 [expr {$q0_x2 + 0.02}]
@@ -247,8 +238,9 @@ layout::paint metal1 [expr {[lindex $ng0_end 0] - 0.06}] [lindex $t1 0] \
 layout::net_label ng0 locali [lindex $ng0_mid 0] $n_bottom [lindex $ng0_mid 1] $n_top
 
 # FALSE RAIL: D0
-# D0 and ND0 face each other across the chain break, so a poly bar under the
-# band joins them. The pin rises over the freed state diffusion of D0P.
+# ND0 and the gated-branch D0 device face each other across the chain break,
+# so a poly bar in the band joins them. The pin rises on an access column
+# over D0P, whose contacts are removed.
 layout::paint poly [lindex $gate_d0 0] $n_top [lindex $gate_d0 1] [lindex $bar 1]
 layout::paint poly [lindex $gate_d0 0] [lindex $bar 0] [lindex $gate_gd0 1] [lindex $bar 1]
 set d0_licon [expr {([lindex $gate_gd0 0] + [lindex $gate_gd0 1] - $size) / 2.0}]
@@ -279,8 +271,9 @@ layout::paint metal1 $drop0 [lindex $t1 0] [lindex $enable_via 1] [lindex $t1 1]
 layout::net_label enable locali $x1 $n_bottom $x2 $n_top
 
 # EN
-# NGEN0, D0P's partner EN0P and the shared NEN form one poly group. Its pad
-# sits over the NEN contact, and the EN pin rises where no PMOS lies.
+# NGEN0, EN0P and the shared NEN form one poly group. Its pad sits over the
+# enable contact, and the EN pin rises on an access column where no PMOS
+# lies. EN1 joins on T4.
 layout::paint poly [lindex $gate_en 0] $n_top [lindex $gate_en 1] [lindex $bar 1]
 layout::paint poly [lindex $gate_gen0 0] [lindex $bar 0] [lindex $gate_en 1] [lindex $bar 1]
 set en_licon [expr {[lindex $gate_en 1] + 0.03}]
@@ -349,6 +342,7 @@ layout::paint metal1 [expr {[lindex $en_riser 0] - 0.06}] [lindex $t4 0] \
     [expr {[lindex $en1_riser 1] + 0.06}] [lindex $t4 1]
 
 # TRUE RAIL: D1
+# As D0, with the pin on the access column left of the D1 pad.
 layout::paint poly [lindex $gate_d1 0] $n_top [lindex $gate_d1 1] [lindex $bar 1]
 layout::paint poly [lindex $gate_gd1 0] [lindex $bar 0] [lindex $gate_d1 1] [lindex $bar 1]
 set d1_licon [expr {([lindex $gate_gd1 0] + [lindex $gate_gd1 1] - $size) / 2.0}]
@@ -361,7 +355,7 @@ layout::paint locali [lindex $d1_riser 0] $pad_bottom [lindex $d1_riser 1] $rise
 # TRUE RAIL: NG1
 lassign $ng1_end x1 x2
 layout::mcon $x1 $t1_via
-set ng1_via [lindex [dict get [lindex $a1 1] source] 0]
+set ng1_via [lindex [dict get [lindex $branch1 1] source] 0]
 layout::mcon $ng1_via $t1_via
 layout::paint metal1 [expr {$ng1_via - 0.06}] [lindex $t1 0] [expr {$x2 + 0.06}] [lindex $t1 1]
 layout::net_label ng1 locali [lindex $ng1_mid 0] $n_bottom [lindex $ng1_mid 1] $n_top
@@ -412,10 +406,10 @@ layout::paint metal1 [expr {$q1_x1 - 0.06}] [expr {$t3_via - 0.03}] [expr {$q1_x
 
 # Q0 AND Q1 ON T3
 # Each output runs from its column to its NOR2 pad, high over the band vias
-# and low under the PMOS-row vias and pins.
+# and low under the PMOS-row vias and the D pins. A segment ends 0.12 um
+# short of a via whose met1 lies 0.075 um above or below it, and 0.11 um
+# short of a pin's via pad, which is 0.09 um above it.
 set step 0.12
-set en_via [list [expr {[lindex $en_riser 0] - 0.06}] [expr {[lindex $en_riser 1] + 0.06}]]
-set en1_via [list [expr {[lindex $en1_riser 0] - 0.06}] [expr {[lindex $en1_riser 1] + 0.06}]]
 foreach {x1 x2 level} [list \
     [expr {$q0_x1 - 0.06}] [expr {$enable0_via - $step}] $t3_low \
     [expr {$state0_via + $size + 0.06 + $step}] [expr {$d0_pin - 0.145 - 0.11}] $t3_high \
