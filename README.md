@@ -8,7 +8,7 @@ Every cell is drawn from Magic Tcl. The transistors come from the kit's device g
 
 | Cell | Sites | Drawn and signed off in drc, abutment, lvs, pex, lef, original |
 |---|---|---|
-| chime_c2_1 | 8 | yes |
+| chime_c2_1 | 9 | yes, over its area goal of 8 sites |
 | chime_drreg_1 | 23 | yes, over its area goal of 18 sites |
 | chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites |
 | chime_tap_1 | 2 | yes |
