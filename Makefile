@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc offsets clean
+.PHONY: all cells lef check test signoff extra-drc offsets keeper-study clean
 .SECONDEXPANSION:
 
 all: cells
@@ -43,6 +43,11 @@ offsets: cells
 	$(PYTHON) layout/offsets.py $(BUILD)/offsets/offsets.gds $(filter-out chime_tap_1,$(CELLS))
 	signoff run layout/offsets.toml --only drc -v
 
+# Both C-elements at their drawn keeper length, 25 corner points, 30 samples each.
+keeper-study: cells
+	signoff extract signoff/chime.toml chime_c2_1 chime_drreg_1
+	$(PYTHON) bench/keeper_study.py chime_c2_1 chime_drreg_1
+
 signoff: cells
 	signoff run signoff/chime.toml
 	@echo "pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) rows"
@@ -55,8 +60,9 @@ check:
 	$(MAKE) test
 	$(MAKE) extra-drc
 	$(MAKE) offsets
+	$(MAKE) keeper-study
 	$(MAKE) signoff
-	@echo "check: 4 passed, 0 failed"
+	@echo "check: 5 passed, 0 failed"
 
 clean:
 	rm -rf $(BUILD)

@@ -177,13 +177,16 @@ def instance_line(cell, ports):
 
 
 def deck_text(template, cell, ports, point, job_seed, max_step):
+    """The deck of one job; a job_seed of None selects the section without mismatch."""
+    section = point.process if job_seed is None else point.process + "_mm"
     substitutions = [
-        (r"(?m)^\.lib\s+\S+\s+\w+\s*$", ".lib %s %s_mm" % (LIBRARY, point.process)),
+        (r"(?m)^\.lib\s+\S+\s+\w+\s*$", ".lib %s %s" % (LIBRARY, section)),
         (r"(?m)^\.param vdd=\S+\s*$", ".param vdd=%g" % point.vdd),
         (r"(?m)^\.temp\s+\S+\s*$", ".temp %g" % point.temp),
-        (r"(?m)^\.option seed=\S+\s*$", ".option seed=%d" % job_seed),
         (r"(?m)^XC\s.*\s%s\s*$" % cell.name, instance_line(cell, ports)),
     ]
+    if job_seed is not None:
+        substitutions.append((r"(?m)^\.option seed=\S+\s*$", ".option seed=%d" % job_seed))
     if max_step:
         substitutions.append((r"(?m)^tran (\S+) (\S+) 0 \S+\s*$", r"tran \1 \2 0 %s" % max_step))
     text = template
@@ -354,6 +357,14 @@ class Job:
         return os.path.join(BUILD, self.cell.name, name)
 
 
+def run_ngspice(folder, log):
+    with open(log, "w") as f:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=f,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise StudyError("ngspice exited with %d, see %s" % (status, log))
+
+
 def run_job(job, reuse):
     try:
         source = open(job.netlist).read()
@@ -378,11 +389,7 @@ def run_job(job, reuse):
                 f.write(netlist)
             with open(os.path.join(folder, "deck.sp"), "w") as f:
                 f.write(deck)
-            with open(log, "w") as f:
-                status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=f,
-                                        stderr=subprocess.STDOUT).returncode
-            if status != 0:
-                raise StudyError("ngspice exited with %d, see %s" % (status, log))
+            run_ngspice(folder, log)
             with open(stamp, "w") as f:
                 f.write(digest)
         text = open(log, errors="replace").read()
@@ -496,6 +503,31 @@ def sweep_report(jobs, lengths):
     return status
 
 
+def cycle(netlist, point):
+    """Rise and fall delay and energy per cycle of chime_c2_1 into 4 fF, without mismatch."""
+    cell = CELLS["chime_c2_1"]
+    source = open(netlist).read()
+    template = open(os.path.join(ROOT, "bench", "c2_cycle.sp")).read()
+    deck = deck_text(template, cell, subckt_ports(source, cell.name), point, None, None)
+    folder = os.path.join(BUILD, "cycle", point.tag())
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    with open(os.path.join(folder, cell.name + ".spice"), "w") as f:
+        f.write(source)
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(deck)
+    log = os.path.join(folder, "ngspice.log")
+    run_ngspice(folder, log)
+    names = ["supply", "finish", "rise_ps", "fall_ps", "energy_fj"]
+    values = parse_log(open(log, errors="replace").read(), names, stop_time(deck))
+    if FAILED in values.values():
+        raise StudyError("a cycle measurement failed, see %s" % log)
+    print("chime_c2_1 at %s into 4 fF: fall %.0f ps, rise %.0f ps, %.1f fJ per cycle"
+          % (point, values["fall_ps"], values["rise_ps"], values["energy_fj"]))
+    return 0
+
+
 def length_range(text):
     try:
         start, stop, step = (float(x) for x in text.split(":"))
@@ -517,6 +549,8 @@ def main(argv=None):
                         help="longest length the sweep adds while some point still passes at its top")
     parser.add_argument("--point", action="append", type=parse_point, help="PROCESS:VDD:TEMP (default: all 25)")
     parser.add_argument("--max-step", help="transient step cap, such as 1p (default: the deck's)")
+    parser.add_argument("--cycle", action="store_true",
+                        help="delays and energy per cycle of chime_c2_1 into 4 fF at each point, without mismatch")
     parser.add_argument("-j", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs")
     parser.add_argument("--reuse", action="store_true", help="reuse a job's log when its inputs are unchanged")
     try:
@@ -534,6 +568,8 @@ def main(argv=None):
         for cell, path in netlists.items():
             if not os.path.exists(path):
                 raise StudyError("no netlist %s for %s" % (path, cell))
+        if args.cycle:
+            return max(cycle(netlists["chime_c2_1"], point) for point in args.point or [Point("tt", 1.80, 25)])
         points = args.point or all_points()
 
         if not args.sweep:

@@ -46,6 +46,7 @@ and the tests, everything that CI runs, are
 | `make extra-drc` | runs `tech/extra.drc` on every cell and every abutted pair |
 | `make signoff` | runs `signoff run signoff/chime.toml` |
 | `make offsets` | runs the kit's decks on mirrored rows of every logic cell pair at every site offset |
+| `make keeper-study` | extracts chime_c2_1 and chime_drreg_1 and runs write and hold at 25 corner points with 30 mismatch samples |
 | `make check` | all of the above, then prints the pending list |
 
 ## Layout
@@ -57,7 +58,7 @@ and the tests, everything that CI runs, are
 | `tech/chime_site.lef` | the site |
 | `layout/` | Magic procedures for devices, wiring, the cell frame and pins, and the build driver |
 | `cells/NAME/` | the layout Tcl, the hand-written schematic, pins and function, and the generated LEF |
-| `bench/` | ngspice benches, run by `signoff` on the extracted netlists, and the keeper quick check |
+| `bench/` | ngspice benches, run by `signoff` on the extracted netlists, and the keeper study |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
 | `tests/` | pytest tests, their cases and the planted faults |
