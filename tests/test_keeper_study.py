@@ -292,3 +292,47 @@ def test_missing_netlist_fails(tmp_path, capsys):
     status = study.main(["chime_c2_1", "--netlist", str(tmp_path / "absent.spice"), "-j", "1"])
     assert status == 2
     assert "absent.spice" in capsys.readouterr().err
+
+
+def test_missing_output_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(study, "run_ngspice", lambda folder, log: None)
+    netlist = tmp_path / "chime_c2_1.spice"
+    netlist.write_text(C2_EXTRACTED)
+    job = study.run_job(study.Job(C2, str(netlist), TT, None, None), reuse=False)
+    assert "ngspice.log" in job.error
+    assert study.check([job]) == 1
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(study, "BUILD", str(tmp_path / "build"))
+    netlist = tmp_path / "chime_c2_1.spice"
+    netlist.write_text(C2_EXTRACTED)
+    job = study.run_job(study.Job(C2, str(netlist), TT, None, None), reuse=False)
+    assert "ngspice" in job.error
+    assert study.check([job]) == 1
+
+
+def finished_job(point, **changes):
+    job = study.Job(C2, "unused", point, None, None)
+    job.samples = study.samples_of(values_for(C2, **changes), C2)
+    job.keepers = {"Y": 0.3}
+    return job
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_worst_point_and_sample(capsys, order):
+    jobs = [finished_job(TT, up_7=17.3e-9), finished_job(SF, up_4=17.35e-9, down_9=39.4e-9)][::order]
+    assert study.check(jobs) == 0
+    out = capsys.readouterr().out
+    assert "worst write up:   0.300 ns at sf 1.95 V 100 C, Y sample 4" in out
+    assert "worst write down: 0.350 ns at sf 1.95 V 100 C, Y sample 9" in out
+    assert "keeper study: PASS" in out
+
+
+def test_summary_fails_on_one_failing_sample(capsys):
+    jobs = [finished_job(TT), finished_job(SF, high_a_dip_12=0.75)]
+    assert study.check(jobs) == 1
+    out = capsys.readouterr().out
+    assert "FAIL sf 1.95 V 100 C, Y sample 12: hold high_a dip 41.7%" in out
