@@ -228,8 +228,12 @@ def stop_time(deck):
     return spice_number(match.group(1))
 
 
-def parse_log(text, names, stop):
+def parse_log(text, names, stop, errors=""):
     """Values by name, FAILED for a measurement ngspice reports as failed."""
+    for line in errors.splitlines():
+        if re.search(r"(?i)aborted|too small", line) or (
+                line.startswith("Error") and not line.startswith("Error: measure ")):
+            raise StudyError("ngspice reported: %s" % line.strip())
     begin = text.find("KS_BEGIN")
     end = text.find("KS_END", begin + 1)
     if begin < 0 or end < 0:
@@ -358,11 +362,19 @@ class Job:
 
 
 def run_ngspice(folder, log):
-    with open(log, "w") as f:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=f,
-                                stderr=subprocess.STDOUT).returncode
+    # The streams go to separate files, because a warning written between the
+    # halves of a result line would garble it.
+    with open(log, "w") as out, open(log + ".err", "w") as err:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err).returncode
     if status != 0:
         raise StudyError("ngspice exited with %d, see %s" % (status, log))
+
+
+def read_log(log):
+    """ngspice's output and its error stream."""
+    errors = log + ".err"
+    return (open(log, errors="replace").read(),
+            open(errors, errors="replace").read() if os.path.exists(errors) else "")
 
 
 def run_job(job, reuse):
@@ -380,7 +392,7 @@ def run_job(job, reuse):
         stamp = os.path.join(folder, "inputs.sha256")
         fresh = reuse and os.path.exists(log) and os.path.exists(stamp) and open(stamp).read() == digest
         if not fresh:
-            for name in (log, stamp):
+            for name in (log, log + ".err", stamp):
                 if os.path.exists(name):
                     os.remove(name)
             with open(os.path.join(folder, ".spiceinit"), "w") as f:
@@ -392,8 +404,8 @@ def run_job(job, reuse):
             run_ngspice(folder, log)
             with open(stamp, "w") as f:
                 f.write(digest)
-        text = open(log, errors="replace").read()
-        job.samples = samples_of(parse_log(text, measure_names(job.cell), stop_time(deck)), job.cell)
+        text, errors = read_log(log)
+        job.samples = samples_of(parse_log(text, measure_names(job.cell), stop_time(deck), errors), job.cell)
     except (StudyError, OSError) as error:
         job.error = str(error)
     return job
@@ -520,7 +532,8 @@ def cycle(netlist, point):
     log = os.path.join(folder, "ngspice.log")
     run_ngspice(folder, log)
     names = ["supply", "finish", "rise_ps", "fall_ps", "energy_fj"]
-    values = parse_log(open(log, errors="replace").read(), names, stop_time(deck))
+    text, errors = read_log(log)
+    values = parse_log(text, names, stop_time(deck), errors)
     if FAILED in values.values():
         raise StudyError("a cycle measurement failed, see %s" % log)
     print("chime_c2_1 at %s into 4 fF: fall %.0f ps, rise %.0f ps, %.1f fJ per cycle"

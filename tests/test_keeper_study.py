@@ -336,3 +336,19 @@ def test_summary_fails_on_one_failing_sample(capsys):
     assert study.check(jobs) == 1
     out = capsys.readouterr().out
     assert "FAIL sf 1.95 V 100 C, Y sample 12: hold high_a dip 41.7%" in out
+
+
+def test_simulator_error_fails():
+    with pytest.raises(study.StudyError, match="Timestep too small"):
+        study.parse_log(log_for(values_for(C2)), study.measure_names(C2), 45e-9,
+                        "doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
+    with pytest.raises(study.StudyError, match="unknown subckt"):
+        study.parse_log(log_for(values_for(C2)), study.measure_names(C2), 45e-9,
+                        "Error: unknown subckt: xs1.xc chime_c2_1\n")
+
+
+def test_failed_measure_message_is_allowed():
+    errors = "Error: measure  up_3  when(WHEN) : out of interval\n"
+    parsed = study.parse_log(log_for(values_for(C2), drop=["up_3"], failed=["up_3"]),
+                             study.measure_names(C2), 45e-9, errors)
+    assert parsed["up_3"] == study.FAILED
