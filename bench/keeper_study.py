@@ -559,7 +559,7 @@ def main(argv=None):
     parser.add_argument("--sweep", action="store_true", help="sweep the keeper length and print the windows")
     parser.add_argument("--lengths", default="0.15:0.5:0.05", help="sweep START:STOP:STEP in um")
     parser.add_argument("--extend-to", type=float, default=1.0,
-                        help="longest length the sweep adds while some point still passes at its top")
+                        help="longest length the sweep adds at a point that still passes at its top")
     parser.add_argument("--point", action="append", type=parse_point, help="PROCESS:VDD:TEMP (default: all 25)")
     parser.add_argument("--max-step", help="transient step cap, such as 1p (default: the deck's)")
     parser.add_argument("--cycle", action="store_true",
@@ -595,15 +595,16 @@ def main(argv=None):
         jobs = [Job(CELLS[cell], netlists[cell], point, length, args.max_step)
                 for cell in args.cells for length in lengths for point in points]
         jobs = run_jobs(jobs, args.j, args.reuse)
-        top = {cell: lengths[-1] for cell in args.cells}
+        # Only a point that still passes at its longest length is taken further.
+        top = {(cell, point): lengths[-1] for cell in args.cells for point in points}
         while True:
             more = []
-            for cell in args.cells:
-                last = [job for job in jobs if job.cell.name == cell and job.length == top[cell]]
-                if top[cell] + step <= args.extend_to + 1e-9 and any(
-                        not job.error and not job_figures(job)["fails"] for job in last):
-                    top[cell] = round(top[cell] + step, 4)
-                    more += [Job(CELLS[cell], netlists[cell], point, top[cell], args.max_step) for point in points]
+            for (cell, point), length in top.items():
+                last = next(job for job in jobs
+                            if job.cell.name == cell and job.point == point and job.length == length)
+                if length + step <= args.extend_to + 1e-9 and not last.error and not job_figures(last)["fails"]:
+                    top[cell, point] = round(length + step, 4)
+                    more.append(Job(CELLS[cell], netlists[cell], point, top[cell, point], args.max_step))
             if not more:
                 break
             jobs += run_jobs(more, args.j, args.reuse)
