@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc offsets keeper-study clean
+.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep clean
 .SECONDEXPANSION:
 
 all: cells
@@ -47,6 +47,11 @@ offsets: cells
 keeper-study: cells
 	signoff extract signoff/chime.toml chime_c2_1 chime_drreg_1
 	$(PYTHON) bench/keeper_study.py chime_c2_1 chime_drreg_1
+
+# The keeper length swept from 0.15 um on the extracted netlists, with the window at each point.
+keeper-sweep: cells
+	signoff extract signoff/chime.toml chime_c2_1 chime_drreg_1
+	$(PYTHON) bench/keeper_study.py --sweep chime_c2_1 chime_drreg_1
 
 signoff: cells
 	signoff run signoff/chime.toml
