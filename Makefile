@@ -67,7 +67,6 @@ check:
 	$(MAKE) offsets
 	$(MAKE) keeper-study
 	$(MAKE) signoff
-	@echo "check: 5 passed, 0 failed"
 
 clean:
 	rm -rf $(BUILD)
