@@ -380,8 +380,8 @@ def read_log(log):
 def run_job(job, reuse):
     try:
         source = open(job.netlist).read()
-        job.keepers = keeper_lengths(source, job.cell)
         netlist = source if job.length is None else with_keeper_length(source, job.cell, job.length)
+        job.keepers = keeper_lengths(netlist, job.cell)
         template = open(os.path.join(ROOT, "bench", job.cell.deck)).read()
         deck = deck_text(template, job.cell, subckt_ports(source, job.cell.name), job.point,
                          seed(job.cell.name, job.point), job.max_step)

@@ -1,6 +1,7 @@
 import importlib.util
 import os
 import pathlib
+import re
 import stat
 
 import pytest
@@ -203,13 +204,15 @@ def test_two_keepers_fail():
 
 def test_drreg_rail_without_keeper_fails():
     text = (ROOT / "cells" / "chime_drreg_1" / "chime_drreg_1.spice").read_text()
-    assert study.keeper_lengths(text, DRREG) == {"Q1": 0.3, "Q0": 0.3}
+    drawn = study.keeper_lengths(text, DRREG)
+    assert set(drawn) == {"Q1", "Q0"} and drawn["Q1"] == drawn["Q0"]
     broken = text.replace("XMPK0 state0 Q0 VPWR", "XMPK0 state0 Q1 VPWR")
+    assert broken != text
     with pytest.raises(study.StudyError, match="rail Q0: 0 keeper"):
         study.keeper_lengths(broken, DRREG)
-    doubled = text.replace("XMPK1 state1 Q1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3",
-                           "XMPK1 state1 Q1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3\n"
-                           "XMPK2 VPWR Q1 state1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3")
+    doubled = re.sub(r"(?m)^(XMPK1 state1 Q1 VPWR .*)$", r"\1\nXMPK2 VPWR Q1 state1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3",
+                     text)
+    assert doubled != text
     with pytest.raises(study.StudyError, match="rail Q1: 2 keeper"):
         study.keeper_lengths(doubled, DRREG)
 

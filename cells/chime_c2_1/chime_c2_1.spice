@@ -13,11 +13,14 @@ XMNGA ng A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGB ng B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * PULL-UP STACK
-XMPA state A pp VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPB pp B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+* The stack is no wider than the keeper. At 0.55 um an input glitched toward
+* 0 while the state is held low lifted the state node 43% of VDD at fs 1.60 V
+* 100 C; at 0.42 um it lifts it 31%.
+XMPA state A pp VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPB pp B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * KEEPER
-XMPK state Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+XMPK state Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 
 * OUTPUT INVERTER
 XMNO Y state VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -8,13 +8,15 @@
 XMNEN enable EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * TRUE RAIL
+* The PMOS stacks are no wider than the keepers, which keeps a glitch on the
+* input that holds a state node low from lifting it past 40% of VDD.
 XMND1 state1 D1 enable VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNG1 state1 Q1 ng1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGD1 ng1 D1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGEN1 ng1 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPEN1 p1 EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPD1 state1 D1 p1 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPK1 state1 Q1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+XMPEN1 p1 EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPD1 state1 D1 p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPK1 state1 Q1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XMNQ1 Q1 state1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPQ1 Q1 state1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 
@@ -23,9 +25,9 @@ XMND0 state0 D0 enable VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNG0 state0 Q0 ng0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGD0 ng0 D0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNGEN0 ng0 EN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPEN0 p0 EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPD0 state0 D0 p0 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPK0 state0 Q0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+XMPEN0 p0 EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPD0 state0 D0 p0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPK0 state0 Q0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 XMNQ0 Q0 state0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPQ0 Q0 state0 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 
