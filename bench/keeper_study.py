@@ -412,8 +412,12 @@ def run_job(job, reuse):
 
 
 def run_jobs(jobs, parallel, reuse):
+    # The larger cell's jobs start first, so that none of them is left running
+    # alone at the end.
+    order = sorted(range(len(jobs)), key=lambda i: -len(jobs[i].cell.ports))
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
-        return list(pool.map(lambda job: run_job(job, reuse), jobs))
+        done = dict(zip(order, pool.map(lambda i: run_job(jobs[i], reuse), order)))
+    return [done[i] for i in range(len(jobs))]
 
 
 # REPORTS
