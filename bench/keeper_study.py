@@ -151,7 +151,11 @@ def keeper_lengths(text, cell):
         match = re.search(r"(?i)(?<![\w.])l\s*=\s*(\S+)", lines[found[0]])
         if not match:
             raise StudyError("%s rail %s: keeper has no l=" % (cell.name, rail.output))
-        lengths[rail.output] = float(match.group(1))
+        try:
+            lengths[rail.output] = float(match.group(1))
+        except ValueError:
+            raise StudyError("%s rail %s: keeper length %r is not a number in um"
+                             % (cell.name, rail.output, match.group(1)))
     return lengths
 
 

@@ -352,3 +352,8 @@ def test_failed_measure_message_is_allowed():
     parsed = study.parse_log(log_for(values_for(C2), drop=["up_3"], failed=["up_3"]),
                              study.measure_names(C2), 45e-9, errors)
     assert parsed["up_3"] == study.FAILED
+
+
+def test_garbled_keeper_length_fails():
+    with pytest.raises(study.StudyError, match="not a number"):
+        study.keeper_lengths(C2_EXTRACTED.replace("w=0.42 l=0.3", "w=0.42 l=0.3u"), C2)
