@@ -151,7 +151,11 @@ def keeper_lengths(text, cell):
         match = re.search(r"(?i)(?<![\w.])l\s*=\s*(\S+)", lines[found[0]])
         if not match:
             raise StudyError("%s rail %s: keeper has no l=" % (cell.name, rail.output))
-        lengths[rail.output] = float(match.group(1))
+        try:
+            lengths[rail.output] = float(match.group(1))
+        except ValueError:
+            raise StudyError("%s rail %s: keeper length %r is not a number in um"
+                             % (cell.name, rail.output, match.group(1)))
     return lengths
 
 
@@ -412,8 +416,12 @@ def run_job(job, reuse):
 
 
 def run_jobs(jobs, parallel, reuse):
+    # The larger cell's jobs start first, so that none of them is left running
+    # alone at the end.
+    order = sorted(range(len(jobs)), key=lambda i: -len(jobs[i].cell.ports))
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
-        return list(pool.map(lambda job: run_job(job, reuse), jobs))
+        done = dict(zip(order, pool.map(lambda i: run_job(jobs[i], reuse), order)))
+    return [done[i] for i in range(len(jobs))]
 
 
 # REPORTS
