@@ -1,5 +1,5 @@
-set keeper_pmos_length 0.3
-set keeper_width 0.42
+set keeper_pmos_length 0.25
+set narrow_width 0.42
 set nmos_width [rules::get nmos_width]
 set pmos_width [rules::get pmos_width]
 set gate_length [rules::get gate_length]
@@ -9,6 +9,7 @@ set break [expr {2 * $margin}]
 set size [rules::get contact_size]
 set short_nmos [list $gate_length $nmos_width]
 set short_pmos [list $gate_length $pmos_width]
+set input_pmos [list $gate_length $narrow_width]
 
 # OPENINGS
 # The valid_n contact is opened so that its strap crosses the band between
@@ -61,15 +62,15 @@ lassign [layout::gates $inverter1] gate_q1
 # fixed beside the inverter, so that its length grows toward the state side.
 set pq0 [layout::device pfet [dict get [lindex $inverter0 0] left] $gate_length $pmos_width]
 set pk0 [layout::device pfet [expr {[lindex $gate_g0 0] - $pitch}] \
-    $keeper_pmos_length $keeper_width]
-set inputs0_p [layout::chain pfet [dict get [lindex $branch0 0] left] [list $short_pmos $short_pmos]]
+    $keeper_pmos_length $narrow_width]
+set inputs0_p [layout::chain pfet [dict get [lindex $branch0 0] left] [list $input_pmos $input_pmos]]
 set pv [layout::device pfet [dict get $nv_n left] $gate_length $pmos_width]
 set pv0 [layout::device pfet [dict get $nv0_n left] $gate_length $pmos_width]
 set pv1 [layout::device pfet [dict get $nv1_n left] $gate_length $pmos_width]
-set inputs1_p [list [layout::device pfet [dict get [lindex $branch1 0] left] $gate_length $pmos_width] \
-    [layout::device pfet [dict get [lindex $branch1 1] left] $gate_length $pmos_width]]
+set inputs1_p [list [layout::device pfet [dict get [lindex $branch1 0] left] $gate_length $narrow_width] \
+    [layout::device pfet [dict get [lindex $branch1 1] left] $gate_length $narrow_width]]
 set pk1 [layout::device pfet [expr {[lindex $gate_g1 1] - $keeper_pmos_length - $pitch}] \
-    $keeper_pmos_length $keeper_width]
+    $keeper_pmos_length $narrow_width]
 set pq1 [layout::device pfet [dict get [lindex $inverter1 0] left] $gate_length $pmos_width]
 
 layout::flatten
@@ -97,8 +98,9 @@ set power_q1 [dict get $pq1 drain]
 
 # WIDTH STEPS AND OPENINGS
 # Diffusion fills the openings, and each keeper's diffusion runs on at its
-# own width to the D device, so that the width step lies 0.29 um or more
-# from both gates.
+# own width to the D device. The one width step, from V1P to EN1P, lies at
+# the end of V1P's diffusion, 0.29 um past its gate and 0.18 um short of
+# EN1P's.
 set p_keeper_bottom [dict get $pk0 diff_bottom]
 set p_top [rules::get pdiff_top]
 set n_bottom [rules::get ndiff_bottom]
@@ -111,7 +113,8 @@ foreach {left right} $openings {
     layout::paint ndiff [dict get $left right] $n_bottom [dict get $right left] $n_top
 }
 foreach {left right} [list $pv0 $pv1 $pv1 [lindex $inputs1_p 0] [lindex $inputs1_p 0] [lindex $inputs1_p 1]] {
-    layout::paint pdiff [dict get $left right] $p_bottom [dict get $right left] $p_top
+    set bottom [expr {max([dict get $left diff_bottom], [dict get $right diff_bottom])}]
+    layout::paint pdiff [dict get $left right] $bottom [dict get $right left] $p_top
 }
 
 # INNER CONTACTS REMOVED
@@ -127,7 +130,7 @@ foreach {left right} [list [lindex $inputs0_p 0] [lindex $inputs0_p 1] $pv0 $pv1
     erase pdiffc
     layout::box $x1 [expr {$p_bottom - 0.02}] $x2 [expr {$p_top + 0.02}]
     erase locali
-    layout::paint pdiff $x1 $p_bottom $x2 $p_top
+    layout::paint pdiff $x1 [dict get $left diff_bottom] $x2 $p_top
 }
 foreach {device side} [list [lindex $inputs0_p 0] source [lindex $inputs1_p 1] drain \
                            [lindex $inputs1_p 0] source] {
@@ -141,7 +144,7 @@ foreach {device side} [list [lindex $inputs0_p 0] source [lindex $inputs1_p 1] d
     erase pdiffc
     layout::box $x1 [expr {$p_bottom - 0.02}] $x2 [expr {$p_top + 0.02}]
     erase locali
-    layout::paint pdiff $x1 $p_bottom $x2 $p_top
+    layout::paint pdiff $x1 [dict get $device diff_bottom] $x2 $p_top
 }
 
 # The NMOS contacts on either side of an opening become one.
