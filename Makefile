@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep clean
+.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep kit-maj3 clean
 .SECONDEXPANSION:
 
 all: cells
@@ -52,6 +52,14 @@ keeper-study: cells
 keeper-sweep: cells
 	signoff extract signoff/chime.toml chime_c2_1 chime_drreg_1
 	$(PYTHON) bench/keeper_study.py --sweep chime_c2_1 chime_drreg_1
+
+# The kit's maj3_1 with its output fed back, extracted, on the bench of chime_c2_1's cycle.
+kit-maj3:
+	rm -rf $(BUILD)/kit && mkdir -p $(BUILD)/kit
+	cd $(BUILD)/kit && magic -dnull -noconsole -rcfile $(MAGICRC) ../../bench/maj3_extract.tcl </dev/null >extract.log 2>&1
+	cd $(BUILD)/kit && sed 's#$$PDK_ROOT#$(PDK_ROOT)#' ../../bench/maj3_cycle.sp >deck.sp && \
+		printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >.spiceinit && \
+		ngspice -b deck.sp >ngspice.log 2>&1; grep -E '^maj3_1 cycle: fall_ps [0-9.e+-]+ rise_ps [0-9.e+-]+ energy_fj [0-9.e+-]+$$' ngspice.log
 
 signoff: cells
 	signoff run signoff/chime.toml

@@ -48,6 +48,7 @@ and the tests, everything that CI runs, are
 | `make offsets` | runs the kit's decks on mirrored rows of every logic cell pair at every site offset |
 | `make keeper-study` | extracts chime_c2_1 and chime_drreg_1 and runs write and hold at 25 corner points with 30 mismatch samples |
 | `make keeper-sweep` | the same over keeper lengths from 0.15 um, printing the window at each point (not part of `make check`) |
+| `make kit-maj3` | extracts the kit's maj3_1 and measures it with its output fed back on chime_c2_1's cycle bench (not part of `make check`) |
 | `make check` | `test`, `extra-drc`, `offsets`, `keeper-study` and `signoff`, then the pending list |
 
 ## Layout
