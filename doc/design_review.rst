@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows every finding made against the plan, from the design
-review, the drawn probe after it, a second reading of the plan, and our own
-drawing of the first cells. A finding is closed only when the test or run
+review, the drawn probe after it, a second reading of the plan, our own
+drawing of the first cells, the cold-write probe and the review of the
+C-element redesign. A finding is closed only when the test or run
 that covers it exists and passes in CI. Severities are those given when the
 finding was made.
 
@@ -13,8 +14,8 @@ Findings of the design review
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
 | #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status |
 +====+======================================+==========+========================================+===============================+========+
-| 1  | The hold bench glitched the input    | high     | Glitch the input that agrees with Y    | spec rows hold_*, fault       | open   |
-|    | that only reinforces the held state, |          | by 40% of VDD for 1 ns and judge the   | keeper_cut at both corners    |        |
+| 1  | The hold bench glitched the input    | high     | Glitch the input that agrees with Y by | spec rows hold_*, fault       | open   |
+|    | that only reinforces the held state, |          | 40% of VDD for 1 ns and judge the      | keeper_cut                    |        |
 |    | and judged Y alone, so a cut keeper  |          | larger of Y's excursion and the state  |                               |        |
 |    | and a floating state node both       |          | node's distance from its rail 5 ns     |                               |        |
 |    | passed.                              |          | later.                                 |                               |        |
@@ -28,24 +29,29 @@ Findings of the design review
 |    | wrong product turns a fault into a   |          | fails only on a missing or garbled     | checker tests                 |        |
 |    | crash.                               |          | file.                                  |                               |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
-| 4  | Rail violations counted port rails   | medium   | Count every dual-rail net of the macro | checker test that must        | open   |
-|    | only, which read 0 for any array.    |          | by its schematic name.                 | report 2                      |        |
+| 4  | Rail violations counted port rails   | medium   | Count every dual-rail net of the macro | checker test that must report | open   |
+|    | only, which read 0 for any array.    |          | by its schematic name.                 | 2                             |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
-| 5  | The keeper's hold window closes at   | medium   | Keeper study at five process corners   | keeper study check,           | open   |
-|    | fs 1.60 V 100 C with the keeper at   |          | and two supplies with 30 samples, NMOS | doc/keeper_study.rst          |        |
-|    | L = 2.0.                             |          | and PMOS lengths chosen apart.         |                               |        |
+| 5  | The keeper's hold window closes at   | medium   | Keeper study at tt, ss, ff, sf and fs, | ``make keeper-study`` in CI   | closed |
+|    | fs 1.60 V 100 C with the keeper at   |          | 1.60 V and 1.95 V at -40 C and 100 C   | for the drawn cells,          |        |
+|    | L = 2.0.                             |          | and 1.80 V 25 C, 30 samples each, on   | doc/keeper_study.rst          |        |
+|    |                                      |          | the extracted cells. The gated-branch  |                               |        |
+|    |                                      |          | form replaces the long keeper NMOS.    |                               |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
 | 6  | The implant boundary lay 0.005 um    | medium   | Boundary at y = 1.125. tech/extra.drc  | tests/test_extra_drc.py       | closed |
 |    | from the gate contacts, against      |          | checks licon.9 on every cell and every | (0.105 um fails, 0.110 um     |        |
-|    | licon.9's 0.11 um, and no deck       |          | abutted pair.                          | passes), ``make extra-drc``   |        |
-|    | codes licon.9.                       |          |                                        | in CI                         |        |
+|    | licon.9's 0.11 um, and no deck codes |          | abutted pair.                          | passes), ``make extra-drc``   |        |
+|    | licon.9.                             |          |                                        | in CI                         |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
-| 7  | The mul bench would take 39 minutes  | high     | No step cap, KLU, four chunks per      | rusage of the first macro     | open   |
-|    | at tt and 58 at ss in one run.       |          | corner, mul_quick for the rails-swap   | run in doc/results.rst        |        |
+| 7  | The mul bench would take 39 minutes  | high     | No step cap, KLU, four chunks per      | rusage of the first macro run | open   |
+|    | at tt and 58 at ss in one run.       |          | corner, mul_quick for the rails-swap   | in doc/results.rst            |        |
 |    |                                      |          | fault.                                 |                               |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
-| 8  | The keeper lengths that writing      | high     | Goals from drawn widths at the needed  | signoff goals on drawn cells  | open   |
-|    | needs break the area goals.          |          | lengths.                               |                               |        |
+| 8  | The keeper lengths that writing      | high     | Goals from drawn widths at the needed  | signoff goals on drawn cells; | closed |
+|    | needs break the area goals.          |          | lengths. In the gated-branch form the  | the misses have rows of their |        |
+|    |                                      |          | keeper PMOS of 0.25 um stands over a   | own in signoff/pending        |        |
+|    |                                      |          | gated-branch device, in room that the  |                               |        |
+|    |                                      |          | band's pads already take.              |                               |        |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+--------+
 | 9  | A macro reverse share of 0.8 is out  | high     | Bound the array's share at 0.6 and     | spec row                      | open   |
 |    | of reach, since the C-elements reset |          | report the macro's latencies.          | mul_array_reverse_share       |        |
@@ -130,19 +136,22 @@ Findings from drawing the first cells
 |    | edge by 0.135 um, against 0.18 um,   |          |                                        |                               |                   |
 |    | wherever the cell ends a row.        |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 21 | A 0.42 um keeper PMOS sharing a      | medium   | The narrow device gets contacts of its | signoff drc on chime_c2_1     | closed for        |
-|    | contact with a 0.55 um neighbour     |          | own, and its source diffusion joins    |                               | chime_c2_1        |
-|    | puts that neighbour's diffusion      |          | the neighbour's 0.29 um from both      |                               |                   |
-|    | beside its gate (poly.4).            |          | gates.                                 |                               |                   |
+| 21 | A narrow PMOS sharing a contact with | medium   | The width step lies 0.25 um or more    | signoff drc and abutment on   | closed for the    |
+|    | a 0.55 um neighbour puts that        |          | past the wide device's gate and        | both cells                    | drawn cells       |
+|    | neighbour's diffusion beside its     |          | 0.075 um or more short of the narrow   |                               |                   |
+|    | gate (poly.4).                       |          | one's. chime_c2_1 opens its rail       |                               |                   |
+|    |                                      |          | column by 0.035 um for it, and         |                               |                   |
+|    |                                      |          | chime_drreg_1 places it at the end of  |                               |                   |
+|    |                                      |          | V1P's diffusion.                       |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 22 | The keeper NMOS of chime_c2_1 at     | medium   | Keep L = 1.5 um and 8 sites until the  | keeper study check            | open              |
-|    | L = 1.5 um writes at every corner    |          | keeper study with 30 mismatch samples  |                               |                   |
-|    | without mismatch, but at sf 1.80 V   |          | decides. At L = 1.75 um the margin is  |                               |                   |
-|    | 25 C the PMOS stack stalls between   |          | about 0.4 um and chime_c2_1 takes 9    |                               |                   |
-|    | 1.30 and 1.35 um, so only 0.15 to    |          | sites, chime_drreg_1 21.               |                               |                   |
-|    | 0.2 um is left for mismatch.         |          |                                        |                               |                   |
+| 22 | The keeper NMOS of chime_c2_1 at     | medium   | Keep L = 1.5 um and 8 sites until the  | ``make keeper-study`` in CI   | closed, form      |
+|    | L = 1.5 um writes at every corner    |          | keeper study with 30 mismatch samples  |                               | replaced          |
+|    | without mismatch, but at sf 1.80 V   |          | decides. The study then replaced the   |                               |                   |
+|    | 25 C the PMOS stack stalls between   |          | form, and the C-elements take the      |                               |                   |
+|    | 1.30 and 1.35 um, so only 0.15 to    |          | gated branch with a keeper PMOS of     |                               |                   |
+|    | 0.2 um is left for mismatch.         |          | 0.25 um.                               |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 23 | In chime_drreg_1 the enable net has  | medium   | Two chain breaks, one EN contact for   | signoff goals                 | open, 20 sites    |
+| 23 | In chime_drreg_1 the enable net has  | medium   | Two chain breaks, one EN contact for   | signoff goals                 | open, 23 sites    |
 |    | three NMOS and PMOS devices, so the  |          | all three EN gates, and the NOR2       |                               | against 18        |
 |    | NMOS row needs a chain break, and    |          | opened for its contacts.               |                               |                   |
 |    | every one-break order puts five nets |          |                                        |                               |                   |
@@ -150,11 +159,11 @@ Findings from drawing the first cells
 |    | pads, more than met1 can carry       |          |                                        |                               |                   |
 |    | between the rails.                   |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 24 | Two taps in neighbouring rows one    | high     | Every cell shows nsdm along VGND and   | signoff abutment,             | closed            |
-|    | site apart meet at a corner of their |          | psdm along VPWR, 0.19 um past the      | ``make offsets``              |                   |
+| 24 | Two taps in neighbouring rows one    | high     | Every cell shows nsdm along VGND and   | signoff abutment, ``make      | closed            |
+|    | site apart meet at a corner of their |          | psdm along VPWR, 0.19 um past the      | offsets``                     |                   |
 |    | implant areas (nsdm.1, nsdm.2,       |          | rail, and chime_tap_1 becomes two      |                               |                   |
-|    | psdm.1, psdm.2), and signoff's       |          | sites, since its ptap then has 0.305   |                               |                   |
-|    | abutment array placed them so once   |          | um of height and takes its licon       |                               |                   |
+|    | psdm.1, psdm.2), and signoff's       |          | sites, since its ptap then has         |                               |                   |
+|    | abutment array placed them so once   |          | 0.305 um of height and takes its licon |                               |                   |
 |    | chime_ppg_dr_1 joined the library.   |          | enclosure along x.                     |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
 | 25 | chime_fa_dr_1 cannot be wired in the | high     | Open. Either met2 is allowed inside    | an order and route search     | open              |
@@ -163,12 +172,12 @@ Findings from drawing the first cells
 |    | gates and the six inner nets fan out |          | two row cells, the J terms with the    |                               |                   |
 |    | to the output gates, so every gate   |          | carry-in inverters and the outputs.    |                               |                   |
 |    | order searched has six nets across   |          | Either is a change of plan.            |                               |                   |
-|    | some                                 |          |                                        |                               |                   |
-|    | column, against one li1 track in the |          |                                        |                               |                   |
-|    | band and four met1 tracks between    |          |                                        |                               |                   |
-|    | the rail tabs. Five chain breaks and |          |                                        |                               |                   |
-|    | ten contact openings also put its    |          |                                        |                               |                   |
-|    | width at 36 sites against 34.        |          |                                        |                               |                   |
+|    | some column, against one li1 track   |          |                                        |                               |                   |
+|    | in the band and four met1 tracks     |          |                                        |                               |                   |
+|    | between the rail tabs. Five chain    |          |                                        |                               |                   |
+|    | breaks and ten contact openings also |          |                                        |                               |                   |
+|    | put its width at 36 sites against    |          |                                        |                               |                   |
+|    | 34.                                  |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
 | 26 | chime_ppg_dr_1's inputs each drive   | medium   | Four chain breaks, the B0 and B1 gate  | signoff goals                 | open, 16 sites    |
 |    | gates of both rails, and no gate     |          | pairs joined by poly bars across       |                               | against 11        |
@@ -177,4 +186,46 @@ Findings from drawing the first cells
 |    | pads at 0.50 um. A route search      |          | access points.                         |                               |                   |
 |    | found no order with two or fewer     |          |                                        |                               |                   |
 |    | breaks that routes on li1 and met1.  |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+
+Findings of the cold-write probe and the C-element redesign review
+------------------------------------------------------------------
+
+The first row comes from the cold-write probe of the review of the cell met2
+change, and the others from the review of the C-element redesign.
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 27 | The extracted chime_c2_1 with a      | high     | The keeper study covers the 25 points  | ``make keeper-study`` in CI,  | closed for the    |
+|    | 1.5 um keeper NMOS could not be      |          | with 30 samples, and the C-elements    | spec rows write_c2_1 and      | drawn cells       |
+|    | written cold at tt 1.80 V -40 C and  |          | take the gated-branch form.            | write_drreg_1                 |                   |
+|    | sf 1.60 V 25 C (state node stopped   |          |                                        |                               |                   |
+|    | at 0.59 V and 0.52 V, Y stayed       |          |                                        |                               |                   |
+|    | high), and the plan's ten study      |          |                                        |                               |                   |
+|    | points would have passed it.         |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 28 | The keeper PMOS's hold window closes | high     | Size the keeper from hold at sf 1.95 V | ``make keeper-study`` in CI,  | closed for the    |
+|    | at sf 1.95 V 100 C, and the figure   |          | 100 C with mismatch and both input     | with the dip bound;           | drawn cells       |
+|    | read 5 ns after the glitch stays     |          | orders, and bound the worst state-node | tests/test_keeper_study.py on |                   |
+|    | small while the state node dips past |          | dip at 40% of VDD.                     | samples just past each limit; |                   |
+|    | half of VDD.                         |          |                                        | the extracted sweep's upper   |                   |
+|    |                                      |          |                                        | edge, 0.3 um at sf 1.95 V     |                   |
+|    |                                      |          |                                        | 100 C                         |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 29 | chime_c3_1's three-high NMOS stack   | medium   | Every drawn C-element cell is in the   | the keeper study and spec row | open, cell not    |
+|    | cannot write against a short keeper  |          | study with its own keeper size.        | write_c3_1 once chime_c3_1 is | drawn             |
+|    | PMOS at ss 1.60 V 100 C.             |          |                                        | drawn (signoff/pending)       |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 30 | With only the keeper PMOS cut, the   | medium   | keeper_cut disconnects Y from the      | fault keeper_cut through      | closed            |
+|    | hold figure at ss passed in one      |          | keeper PMOS and the gated branch's Y   | spec:hold_c2_1, caught at tt  |                   |
+|    | input order, and Y drives two        |          | device and ties each gate off.         | with 17.3%; at ss the cut     |                   |
+|    | feedback gates in the new form.      |          |                                        | cell reads 8.6%, under the    |                   |
+|    |                                      |          |                                        | limit                         |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 31 | A gated-branch EN device shared by   | medium   | Share only the series-stack EN device. | tests/test_drreg_sequence.py, | closed            |
+|    | both rails of chime_drreg_1 lets D0  |          | Each gated branch keeps its own D and  | on the schematic and on the   |                   |
+|    | hold Q1 high after EN falls, and LVS |          | EN devices.                            | shared-branch case in         |                   |
+|    | cannot see it, since the schematic   |          |                                        | tests/cases                   |                   |
+|    | would carry the same sharing.        |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+

@@ -35,10 +35,12 @@ Devices
 ``layout::device`` places one gencell transistor with its diffusion on the
 row, and ``layout::chain`` places a series chain whose neighbours overlap by
 one contact, so that the contacted pitch is 0.44 um at L = 0.15. A device is
-0.58 um plus L wide. Devices of different widths never share a contact,
-because the wider diffusion would then lie beside the narrower device's gate
-(poly.4). A narrower device gets contacts of its own, and its diffusion may
-be joined to a neighbour's where the step lies 0.29 um from both gates.
+0.58 um plus L wide. Where devices of different widths share a diffusion,
+the step in width must lie at least 0.25 um past the wider device's gate
+(poly.7) and 0.075 um short of the narrower device's gate (poly.4). At the
+contacted pitch these do not both fit, so the chain is opened by 0.035 um at
+the step, and the shared contact keeps to the narrower band. Otherwise the
+narrower device gets contacts of its own.
 
 ``layout::gate_strap`` joins a gate's NMOS and PMOS poly across the band.
 
@@ -78,13 +80,13 @@ Cross-coupled pairs, such as a C-element's output inverter and its feedback
 gates, cannot be wired on the single track. In chime_c2_1 the output
 inverter and the series stack share a chain, and the gated branch follows
 past a 0.52 um gap on the state node. The keeper PMOS stands over the
-branch's Y device and shares its gate, so a longer keeper grows over the
-branch, where the PMOS row is empty, and the same drawing holds for keeper
-lengths from 0.15 to 0.5 um. In the band the state node crosses on li, and A
-passes under the crossing on a poly bar to a pad beyond it, so that only Y,
-B and the state run need met1 there. Y's two strips are joined on met1 along
-the cell edge. The gap and the openings at the branch pads make the cell 9
-sites wide.
+branch's Y device and shares its gate, and the PMOS row is empty over the
+rest of the branch. In the band the state node crosses on li, and A passes
+under the crossing on a poly bar to a pad beyond it, so that only Y, B and
+the state run need met1 there. Y's two strips are joined on met1 along the
+cell edge. The gap, the openings at the branch pads and the opening at the
+width step between the inverter's PMOS and the stack make the cell 9 sites
+wide.
 
 Pins
 ----

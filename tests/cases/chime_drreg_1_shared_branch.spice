@@ -1,4 +1,4 @@
-* deliberate test netlist: chime_drreg_1 with one EN device shared by both gated branches (ng1 and ng0 joined), which design review finding 23 rejects
+* deliberate test netlist: chime_drreg_1 with one EN device shared by both gated branches (ng1 and ng0 joined), which design review row 31 rejects
 .subckt chime_drreg_1 D1 D0 EN Q1 Q0 V VGND VPWR VPB VNB
 
 * SHARED ENABLE
