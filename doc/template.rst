@@ -106,6 +106,15 @@ two implant areas meet at a corner only, whatever lies beside or across a
 rail. That leaves 0.305 um of height for the ptap, so its licon takes its
 0.12 um tap enclosure along x, which needs the second site.
 
+Logic cells hold no taps. The rule for placing chime_tap_1 is the kit's
+latch-up rule, LU.2 and LU.3, which wants every N diffusion within 15 um of
+a P tap and every P diffusion within 15 um of an N tap. It is not a fixed
+tap pitch of 15 um. A tiler or a tapcell set-up then also keeps every gap
+between two taps of a row at least as wide as the widest cell, or that cell
+can never be placed. OpenROAD's tapcell takes the distance it is given as
+the pitch in the first and last rows, so the block's set-up gives it a
+pitch between those two bounds.
+
 Mirrored rows
 -------------
 
