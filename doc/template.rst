@@ -95,6 +95,38 @@ Pins are li1 shapes that reach at least one point at x = 0.23 + 0.46k on
 one of the met1 tracks at y = 0.51, 0.85, 1.19 or 1.53. A pin may also carry
 met1 of its own net. Internal met1 is written to the LEF as an obstruction.
 
+Cell met2
+---------
+
+A cell whose netlist puts more nets across some gate column than the band
+and the four met1 tracks carry takes the rest on horizontal met2. The spans
+lie on two tracks only, and each span carries an inner net, never a pin.
+
++-------------+-----------+------------------------------------------------+
+| Track       | y (um)    | Via1 lands on                                  |
++=============+===========+================================================+
+| lower       | 0.51      | an mcon on an NMOS strip, or met1 on T1        |
++-------------+-----------+------------------------------------------------+
+| upper       | 1.53      | an mcon on a PMOS strip, or met1 on T4         |
++-------------+-----------+------------------------------------------------+
+
+``layout::met2_span`` draws a span 0.26 um high with a via1 at each of its
+points, and ``layout::via1`` gives the cut M1M2_PR's enclosures turned
+along the span, 0.085 um in x and 0.055 um in y on both metals. The span
+refuses a y off the tracks and an end within 0.07 um of a side edge, so a
+neighbour's met2 stays 0.14 um away in either flip. The via's met1 pad keeps
+0.14 um from the rails but not from a rail tab, so a via1 never stands over
+a source column.
+
+Magic writes a pin's whole net into its PIN, so a span on an inner net lands
+under OBS, and ``layout::write`` fails a cell whose LEF shows met2 in a PIN.
+A span at 0.51 blocks the access points at 0.51 and 0.85 in its columns, and
+one at 1.53 those at 1.19 and 1.53. A router's via1 on the other tracks
+clears it and leaves toward the nearer edge. Every signal pin keeps an access
+point outside its columns, or on a track that the span leaves free, so a
+span never covers a pin's only access column. ``tech/extra.drc`` checks met2
+spacing and the side margin on every cell and every abutted pair.
+
 Tap cell
 --------
 

@@ -71,3 +71,44 @@ proc layout::state_net {net n_span p_span crossing riser} {
     layout::paint locali $riser_left $run_bottom $riser_right [rules::get gate_licon_top]
     layout::net_label $net locali $crossing_left $run_bottom $crossing_right $n_top
 }
+
+# VIA1
+# Centred on (x, y). Magic draws the cut with a 0.055 border, so the via1
+# area is the cut grown by that border, and each metal gets its own pad.
+proc layout::via1 {x y} {
+    set half [expr {[rules::get via1_size] / 2.0}]
+    set end [expr {$half + [rules::get via1_end]}]
+    set side [expr {$half + [rules::get via1_side]}]
+    set border [expr {$half + 0.055}]
+    foreach layer {metal1 metal2} {
+        layout::paint $layer [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+    }
+    layout::paint via1 [expr {$x - $border}] [expr {$y - $border}] [expr {$x + $border}] [expr {$y + $border}]
+}
+
+# MET2 SPAN
+# A horizontal span on one of the cell's met2 tracks, with a via1 at each x
+# in vias. The span carries an inner net only and keeps met2_margin inside
+# both side edges.
+proc layout::met2_span {net track vias} {
+    variable width
+    if {[lsearch -exact -real [rules::get met2_tracks] $track] < 0} {
+        error "met2 span of $net: $track is not a met2 track"
+    }
+    set vias [lsort -real $vias]
+    set half [expr {[rules::get via1_size] / 2.0}]
+    set end [expr {$half + [rules::get via1_end]}]
+    set side [expr {$half + [rules::get via1_side]}]
+    set x1 [expr {[lindex $vias 0] - $end}]
+    set x2 [expr {[lindex $vias end] + $end}]
+    set margin [rules::get met2_margin]
+    if {$x1 < $margin - 1e-6 || $x2 > $width - $margin + 1e-6} {
+        error "met2 span of $net from $x1 to $x2 lies within $margin of a side edge"
+    }
+
+    layout::paint metal2 $x1 [expr {$track - $side}] $x2 [expr {$track + $side}]
+    foreach x $vias {
+        layout::via1 $x $track
+    }
+    layout::net_label $net metal2 $x1 [expr {$track - $side}] $x2 [expr {$track + $side}]
+}

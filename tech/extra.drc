@@ -33,10 +33,12 @@ poly  = input(66, 20)
 diff  = input(65, 20)
 tap   = input(65, 44)
 psdm  = input(94, 20)
+met2  = input(69, 20)
+cell_area = input(81, 4)
 # A cell with no poly contact, such as a tap, passes with 0 violations, but
 # a layout with none of these layers is the wrong input.
-[licon, poly, diff, tap, psdm].all?(&:is_empty?) and
-  input_error("#{top.name} has none of the checked layers (66/44 66/20 65/20 65/44 94/20)")
+[licon, poly, diff, tap, psdm, met2].all?(&:is_empty?) and
+  input_error("#{top.name} has none of the checked layers (66/44 66/20 65/20 65/44 94/20 69/20)")
 
 violations = 0
 rule = lambda do |name, text, markers|
@@ -52,6 +54,15 @@ rule.call("licon.9", "licon.9 : min. poly licon spacing to psdm : 0.11um",
           poly_licon.separation(psdm, 0.11, euclidian))
 rule.call("licon.9_overlap", "licon.9 : poly licon must not overlap psdm",
           poly_licon.and(psdm))
+
+# CELL MET2
+# The kit's deck sees one cell at a time, so spacing is checked here again on
+# abutted pairs. A cell's met2 keeps half of that spacing inside its side
+# edges, which holds for any neighbour in either flip.
+rule.call("m2.2", "m2.2 : min. met2 spacing : 0.14um",
+          met2.space(0.14, euclidian))
+rule.call("met2.margin", "cell met2 : min. distance to a side edge of the cell : 0.07um",
+          met2.interacting(cell_area).not(cell_area.sized(-0.07, 0)))
 
 # SUMMARY
 puts "extra.drc: #{violations} violations in #{top.name}"

@@ -51,6 +51,17 @@ namespace eval rules {
     dict set table pin_x_offset 0.23
     dict set table pin_tracks {0.51 0.85 1.19 1.53}
 
+    # CELL MET2
+    # met2 inside a cell runs horizontally on these tracks only and keeps
+    # met2_margin inside each side edge, so that a neighbour's met2 in either
+    # flip stays 0.14 away. Via1 takes M1M2_PR's enclosures turned along the
+    # span, 0.085 in x and 0.055 in y, on both metals.
+    dict set table met2_tracks {0.51 1.53}
+    dict set table met2_margin 0.07
+    dict set table via1_size 0.15
+    dict set table via1_end 0.085
+    dict set table via1_side 0.055
+
     # DEVICES
     dict set table gate_length 0.15
     dict set table contact_size 0.17

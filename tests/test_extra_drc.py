@@ -79,6 +79,31 @@ def test_tap_cell_passes(tmp_path):
     assert summary_count(result, "tap") == 0
 
 
+# CELL MET2
+# Two spans on one track of a 0.92 um cell, and a span near its side edge.
+MET2 = (69, 20)
+AREAID = (81, 4)
+
+
+@pytest.mark.parametrize(
+    "shapes, count",
+    [
+        ([(MET2, (0.1, 0.38, 0.4, 0.64)), (MET2, (0.535, 0.38, 0.8, 0.64))], 1),
+        ([(MET2, (0.1, 0.38, 0.4, 0.64)), (MET2, (0.54, 0.38, 0.8, 0.64))], 0),
+        ([(MET2, (0.54, 0.38, 0.8, 0.64)), (MET2, (0.1, 0.38, 0.405, 0.64))], 1),
+        ([(MET2, (0.065, 0.38, 0.4, 0.64))], 1),
+        ([(MET2, (0.07, 0.38, 0.4, 0.64))], 0),
+        ([(MET2, (0.5, 1.4, 0.855, 1.66))], 1),
+        ([(MET2, (0.5, 1.4, 0.85, 1.66))], 0),
+    ],
+)
+def test_cell_met2(shapes, count, tmp_path):
+    gds = write_gds(tmp_path / "span.gds", {"span": [(AREAID, (0.0, 0.0, 0.92, 2.04))] + shapes})
+    result, _ = run_deck(gds, tmp_path)
+    assert result.returncode == (1 if count else 0), result.stdout + result.stderr
+    assert summary_count(result, "span") == count
+
+
 def test_report_is_optional():
     case = CASES / "licon9_space_0p105.gds.txt"
     result = subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={case}"],
