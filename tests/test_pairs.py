@@ -144,3 +144,21 @@ def test_combined_file_holds_every_layout(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "extra.drc: 2 violations in all" in result.stdout
+
+
+# Cell met2 0.07 inside each abutting edge gives exactly the 0.14 spacing;
+# 0.065 is past it in the pair, and the lone cell breaks the side margin.
+@pytest.mark.parametrize("inset, pair_count, cell_count", [(0.07, 0, 0), (0.065, 1, 1)])
+def test_met2_across_abutment(tmp_path, inset, pair_count, cell_count):
+    met2 = (69, 20)
+    left = write_cell(tmp_path, "ma", [(AREAID, (0.0, 0.0, 0.92, 2.04)),
+                                       (met2, (0.3, 0.38, 0.92 - inset, 0.64))])
+    right = write_cell(tmp_path, "mb", [(AREAID, (0.0, 0.0, 0.92, 2.04)),
+                                        (met2, (0.07, 0.38, 0.6, 0.64))])
+    out = tmp_path / "pairs"
+    assert run_pairs(out, left, right).returncode == 0
+    for layout, count in [(out / "PAIR_ma_mb_N_N.gds", pair_count), (left, cell_count)]:
+        result = subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={layout}"],
+                                capture_output=True, text=True, timeout=120)
+        assert result.returncode == (1 if count else 0), result.stdout + result.stderr
+        assert f"extra.drc: {count} violations" in result.stdout
