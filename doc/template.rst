@@ -105,9 +105,9 @@ lie on two tracks only, and each span carries an inner net, never a pin.
 +-------------+-----------+------------------------------------------------+
 | Track       | y (um)    | Via1 lands on                                  |
 +=============+===========+================================================+
-| lower       | 0.51      | an mcon on an NMOS strip, or met1 on T1        |
+| lower       | 0.51      | an mcon on an NMOS strip, or met1 at 0.51      |
 +-------------+-----------+------------------------------------------------+
-| upper       | 1.53      | an mcon on a PMOS strip, or met1 on T4         |
+| upper       | 1.53      | an mcon on a PMOS strip, or met1 at 1.53       |
 +-------------+-----------+------------------------------------------------+
 
 ``layout::met2_span`` draws a span 0.26 um high with a via1 at each of its
@@ -121,10 +121,11 @@ a source column.
 Magic writes a pin's whole net into its PIN, so a span on an inner net lands
 under OBS, and ``layout::write`` fails a cell whose LEF shows met2 in a PIN.
 A span at 0.51 blocks the access points at 0.51 and 0.85 in its columns, and
-one at 1.53 those at 1.19 and 1.53. A router's via1 on the other tracks
-clears it and leaves toward the nearer edge. Every signal pin keeps an access
-point outside its columns, or on a track that the span leaves free, so a
-span never covers a pin's only access column. ``tech/extra.drc`` checks met2
+one at 1.53 those at 1.19 and 1.53. A router's via1 on the other two tracks
+clears the span by 0.14 um and leaves through the edge on the far side. A
+column under spans on both tracks has no access point at all. Every signal
+pin therefore keeps an access point outside the spans, or on a track that
+the only span over it leaves free. ``tech/extra.drc`` checks met2
 spacing and the side margin on every cell and every abutted pair.
 
 Tap cell
