@@ -151,7 +151,9 @@ pitch between those two bounds.
 Mirrored rows
 -------------
 
-``make offsets`` places every drawn logic cell under every other, mirrored to
-share VPWR, at every offset of whole sites, with a tap closing each row at
-both ends, and runs the kit's decks on the array through ``signoff``. The
-taps of the two rows therefore also meet at every offset.
+``make offsets`` places every drawn logic cell beside every other in a
+mirrored row that shares VPWR above it or VGND below it, at every offset of
+whole sites, with the partner as drawn and flipped about its vertical axis,
+and a tap closing each row at both ends. It runs the kit's decks on the
+array through ``signoff``. The taps of the two rows therefore also meet at
+every offset.

@@ -45,7 +45,7 @@ and the tests, everything that CI runs, are
 | `make test` | runs the pytest suite under `tests/` |
 | `make extra-drc` | runs `tech/extra.drc` on every cell and every abutted pair |
 | `make signoff` | runs `signoff run signoff/chime.toml` |
-| `make offsets` | runs the kit's decks on mirrored rows of every logic cell pair at every site offset |
+| `make offsets` | runs the kit's decks on mirrored rows of every logic cell pair at every site offset, sharing either rail, with the partner as drawn and flipped |
 | `make keeper-study` | extracts chime_c2_1 and chime_drreg_1 and runs write and hold at 25 corner points with 30 mismatch samples |
 | `make keeper-sweep` | the same over keeper lengths from 0.15 um, printing the window at each point (not part of `make check`) |
 | `make kit-maj3` | extracts the kit's maj3_1 and measures it with its output fed back on chime_c2_1's cycle bench (not part of `make check`) |
