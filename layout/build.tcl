@@ -9,9 +9,11 @@ set cell $env(CELL)
 set build $env(BUILD)
 file mkdir [file join $build gds] [file join $build lef]
 
-if {[catch {source [file join $root cells $cell $cell.tcl]} message]} {
+if {[catch {
+    source [file join $root cells $cell $cell.tcl]
+    layout::write [file join $build gds] [file join $build lef]
+} message]} {
     puts stderr "build.tcl: $cell: $message\n$::errorInfo"
     exit 1
 }
-layout::write [file join $build gds] [file join $build lef]
 quit -noprompt
