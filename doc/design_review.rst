@@ -3,8 +3,8 @@ Design review
 
 This table follows every finding made against the plan, from the design
 review, the drawn probe after it, a second reading of the plan, our own
-drawing of the first cells, the cold-write probe and the review of the
-C-element redesign. A finding is closed only when the test or run
+drawing of the first cells, the review of the cell met2 change with its
+cold-write probe, and the review of the C-element redesign. A finding is closed only when the test or run
 that covers it exists and passes in CI. Severities are those given when the
 finding was made.
 
@@ -228,4 +228,44 @@ change, and the others from the review of the C-element redesign.
 |    | hold Q1 high after EN falls, and LVS |          | EN devices.                            | shared-branch case in         |                   |
 |    | cannot see it, since the schematic   |          |                                        | tests/cases                   |                   |
 |    | would carry the same sharing.        |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+
+Findings of the review of the cell met2 change
+----------------------------------------------
+
+These come from the review of the cell met2 change and of ACKO waiting for
+the input bank.
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 32 | A pin under chime_fa_dr_1's met2     | medium   | Every signal pin keeps an access point | tests/test_pin_access.py,     | open, routed      |
+|    | span passed the pin-access test but  |          | where a via1 clears all cell met2 by   | which reads the LEF with      | block not built   |
+|    | could not take a via1. A span        |          | 0.14 um and met2 can leave vertically  | KLayout, with the review's    |                   |
+|    | centred at y = 0.93 with its via     |          | to the cell edge. The spans lie on the | case as a case that must find |                   |
+|    | pads covers 0.80 to 1.06, so a       |          | tracks at 0.51 and 1.53.               | no access point; the routed   |                   |
+|    | router's M1M2_PR on the 0.85 track   |          |                                        | block (signoff/pending)       |                   |
+|    | overlaps it and one on 1.19 sits     |          |                                        |                               |                   |
+|    | 0.03 to 0.06 um from it.             |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 33 | With ACKO waiting for AIN, a late-K  | medium   | Reverse latency from the last operand  | checker tests with a late     | open, macro not   |
+|    | phase releases ACKO about 6.2 ns     |          | rail. Forward, reverse and cycle       | phase and the mul bench       | built             |
+|    | after the first rail falls at tt, so |          | figures over ordinary phases, and late | (signoff/pending)             |                   |
+|    | reverse latency from the first rail  |          | phases with a figure late_release_ns   |                               |                   |
+|    | and a fixed phase time report a      |          | of their own and a spacer long enough  |                               |                   |
+|    | working macro as failing.            |          | to complete.                           |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 34 | With taps every 15 um and no tap in  | low      | The tap rule is LU.2 and LU.3, every   | signoff drc on the routed     | open, block and   |
+|    | a logic cell, the two-site taps      |          | diffusion within 15 um of a tap        | block and on the macro        | macro not built   |
+|    | either side of chime_fa_dr_1 lie     |          | contact, and no tap gap is narrower    | (signoff/pending)             |                   |
+|    | more than 15 um apart, so a tiler or |          | than the widest cell. doc/template.rst |                               |                   |
+|    | tapcell set-up at 15 um cannot place |          | states it.                             |                               |                   |
+|    | the adder.                           |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| 35 | The locked macro goal of 950 um2     | low      | No easing. The estimate stands in the  | signoff goals on the macro    | open, macro not   |
+|    | leaves about 22 um2 at the locked    |          | macro's goal row in signoff/pending,   | (signoff/pending)             | built             |
+|    | cell goals, and at the widths then   |          | and cell area is worked down where it  |                               |                   |
+|    | drawn (drreg_1 20 sites, ppg_dr_1    |          | pays most, drreg_1 first, which        |                               |                   |
+|    | 16, fa_dr_1 36 or more) the macro    |          | appears 16 times.                      |                               |                   |
+|    | comes to about 1,050 um2.            |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
