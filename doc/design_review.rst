@@ -166,14 +166,14 @@ Findings from drawing the first cells
 |    | abutment array placed them so once   |          | 0.305 um of height and takes its licon |                               |                   |
 |    | chime_ppg_dr_1 joined the library.   |          | enclosure along x.                     |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
-| 25 | chime_fa_dr_1 cannot be wired in the | high     | Open. Either met2 is allowed inside    | an order and route search     | open              |
-|    | template. The four operands each     |          | this cell, kept clear of the macro's   | over gate orders; the cell's  |                   |
-|    | drive three gates spread over the J  |          | operand rails, or the adder becomes    | drawn checks once drawn       |                   |
-|    | gates and the six inner nets fan out |          | two row cells, the J terms with the    |                               |                   |
-|    | to the output gates, so every gate   |          | carry-in inverters and the outputs.    |                               |                   |
-|    | order searched has six nets across   |          | Either is a change of plan.            |                               |                   |
-|    | some column, against one li1 track   |          |                                        |                               |                   |
-|    | in the band and four met1 tracks     |          |                                        |                               |                   |
+| 25 | chime_fa_dr_1 cannot be wired in the | high     | The plan now allows horizontal met2 on | tests/test_extra_drc.py,      | open, see row 36  |
+|    | template. The four operands each     |          | at most two tracks inside such a cell. | tests/test_offsets.py,        |                   |
+|    | drive three gates spread over the J  |          | The template carries it: the tracks at | layout/route_search.py and    |                   |
+|    | gates and the six inner nets fan out |          | 0.51 and 1.53 in tech/rules.tcl,       | its test; the cell's drawn    |                   |
+|    | to the output gates, so every gate   |          | layout::via1 and layout::met2_span, a  | checks once drawn             |                   |
+|    | order searched has six nets across   |          | build that fails on met2 in a PIN, and |                               |                   |
+|    | some column, against one li1 track   |          | met2 in tech/extra.drc and ``make      |                               |                   |
+|    | in the band and four met1 tracks     |          | offsets``.                             |                               |                   |
 |    | between the rail tabs. Five chain    |          |                                        |                               |                   |
 |    | breaks and ten contact openings also |          |                                        |                               |                   |
 |    | put its width at 36 sites against    |          |                                        |                               |                   |
@@ -268,4 +268,34 @@ the input bank.
 |    | drawn (drreg_1 20 sites, ppg_dr_1    |          | pays most, drreg_1 first, which        |                               |                   |
 |    | 16, fa_dr_1 36 or more) the macro    |          | appears 16 times.                      |                               |                   |
 |    | comes to about 1,050 um2.            |          |                                        |                               |                   |
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+
+Findings from drawing chime_fa_dr_1
+-----------------------------------
+
++----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
+| #  | Failing case                         | Severity | Fix                                    | Covered by                    | Status            |
++====+======================================+==========+========================================+===============================+===================+
+| 36 | With the two met2 tracks,            | high     | Open. Split the adder into an operand  | the track study and the       | open, change of   |
+|    | chime_fa_dr_1 still cannot keep an   |          | cell and an output cell, which share   | 44-site drawing, neither kept | plan needed       |
+|    | access point on every input pin. A   |          | only j1_n to j4_n, or give this cell   | in the project; the cell's    |                   |
+|    | pad's riser cuts the tracks between  |          | another pin-access rule. Either is a   | drawn checks and spec row     |                   |
+|    | the band and its net's track, so     |          | change of plan.                        | early_fa once drawn           |                   |
+|    | only T1, T3, T4 and the two met2     |          |                                        | (signoff/pending)             |                   |
+|    | tracks pass a chain break. With J1   |          |                                        |                               |                   |
+|    | and J2 as four-gate chains no order  |          |                                        |                               |                   |
+|    | places the four inputs, and with     |          |                                        |                               |                   |
+|    | them split into two-gate halves the  |          |                                        |                               |                   |
+|    | inner nets take both met2 tracks     |          |                                        |                               |                   |
+|    | over the A0 and B0 pads. A track     |          |                                        |                               |                   |
+|    | study over 720 gate orders of the    |          |                                        |                               |                   |
+|    | operand section, with 64 flips each, |          |                                        |                               |                   |
+|    | found no order in which every input  |          |                                        |                               |                   |
+|    | keeps a pad under at most one span.  |          |                                        |                               |                   |
+|    | A drawing that placed all 56 devices |          |                                        |                               |                   |
+|    | and 28 gate pads at 44 sites, DRC    |          |                                        |                               |                   |
+|    | clean, could not wire the long nets. |          |                                        |                               |                   |
+|    | The route search, which counts nets  |          |                                        |                               |                   |
+|    | across each gate only, missed both   |          |                                        |                               |                   |
+|    | effects.                             |          |                                        |                               |                   |
 +----+--------------------------------------+----------+----------------------------------------+-------------------------------+-------------------+
