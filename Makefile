@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep kit-maj3 clean
+.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep kit-maj3 liberty clean
 .SECONDEXPANSION:
 
 all: cells
@@ -60,6 +60,14 @@ kit-maj3:
 	cd $(BUILD)/kit && sed 's#$$PDK_ROOT#$(PDK_ROOT)#' ../../bench/maj3_cycle.sp >deck.sp && \
 		printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' >.spiceinit && \
 		ngspice -b deck.sp >ngspice.log 2>&1; grep -E '^maj3_1 cycle: fall_ps [0-9.e+-]+ rise_ps [0-9.e+-]+ energy_fj [0-9.e+-]+$$' ngspice.log
+
+# Liberty at every corner and the Verilog model, from the extracted netlists.
+CHAR_CELLS := chime_c2_1
+CHAR_JOBS ?= $(shell nproc)
+
+liberty: $(CHAR_CELLS:%=$(BUILD)/gds/%.gds)
+	signoff extract signoff/chime.toml $(CHAR_CELLS)
+	$(PYTHON) -m char -j $(CHAR_JOBS) $(CHAR_CELLS)
 
 signoff: cells
 	signoff run signoff/chime.toml

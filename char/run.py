@@ -1,0 +1,125 @@
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from . import deck, results
+from .cell import LOADS_PF, ROOT, SLEWS_NS, CharError, netlist_path, subckt_ports
+
+
+@dataclass
+class Arc:
+    pin: str
+    direction: str
+    when: str
+    delay: list
+    slew: list
+    energy: list
+
+
+@dataclass
+class Corner:
+    """Everything the Liberty and Verilog writers need of one cell at one corner."""
+    arcs: list
+    capacitance: dict
+    input_energy: dict
+    leakage: dict
+
+
+def run_ngspice(folder):
+    # The streams go to separate files, because a warning written between the
+    # halves of a result line would garble it.
+    with open(os.path.join(folder, "ngspice.log"), "w") as out, open(os.path.join(folder, "ngspice.err"), "w") as err:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err).returncode
+    if status != 0:
+        raise CharError("ngspice exited with %d in %s" % (status, folder))
+
+
+def tables(grid, pin, name, scale=1.0, offset=0.0):
+    return [[grid[(pin, i, j)][name] * scale + offset for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+
+
+def reduce(cell, corner, grid, leakage):
+    vdd = corner.vdd
+    phase = deck.PHASE_NS * 1e-9
+    first, second = cell.inputs
+    hold = {"side": leakage["hold_side"], "both": leakage["hold_both"],
+            "pin": leakage["hold_pin"], "none": leakage["hold_none"]}
+
+    # Leakage charge over one phase, from the mean current of the states on either side
+    def leak(before, after):
+        return (hold[before] + hold[after]) / 2 * phase
+
+    arcs = []
+    capacitance, input_energy = {}, {}
+    for arc in cell.arcs():
+        if arc.direction == "rise":
+            states = {str(arc.side_states[0]): tables(grid, arc.pin, "delay_rise", 1e9)}
+            energy = [[((-grid[(arc.pin, i, j)]["supply_rise"] + leak("side", "both")) * vdd
+                        - LOADS_PF[j] * 1e-12 * vdd * vdd) * 1e12 for j in range(len(LOADS_PF))]
+                      for i in range(len(SLEWS_NS))]
+            delay = states[results.slowest(states)]
+            arcs.append(Arc(arc.pin, "rise", arc.when, delay, tables(grid, arc.pin, "slew_rise", 1e9), energy))
+        else:
+            states = {str(arc.side_states[0]): tables(grid, arc.pin, "delay_fall", 1e9)}
+            energy = [[(-grid[(arc.pin, i, j)]["supply_fall"] + leak("pin", "none")) * vdd * 1e12
+                       for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+            delay = states[results.slowest(states)]
+            arcs.append(Arc(arc.pin, "fall", arc.when, delay, tables(grid, arc.pin, "slew_fall", 1e9), energy))
+
+    # Side pin charge at the fastest, lightest point
+    for pin, side in ((first, second), (second, first)):
+        values = grid[(pin, 0, 0)]
+        capacitance[side] = (-values["side_pin_rise"] / vdd * 1e12, values["side_pin_fall"] / vdd * 1e12)
+        input_energy[side] = ((-values["side_supply_rise"] + leak("none", "side")) * vdd * 1e12,
+                              (-values["side_supply_fall"] + leak("both", "pin")) * vdd * 1e12)
+        for value in capacitance[side]:
+            if value <= 0:
+                raise CharError("%s: pin %s capacitance %g pF" % (cell.name, side, value))
+
+    # Leakage states, named from the first input's point of view
+    leakage_nw = {
+        "!%s&!%s" % (first, second): -hold["none"] * vdd * 1e9,
+        "%s&%s" % (first, second): -hold["both"] * vdd * 1e9,
+        "!%s&%s" % (first, second): -hold["side"] * vdd * 1e9,
+    }
+    return Corner(arcs, capacitance, input_energy, leakage_nw)
+
+
+def run_job(cell, corner):
+    source = netlist_path(cell.name)
+    if not os.path.exists(source):
+        raise CharError("no extracted netlist %s; run signoff extract first" % source)
+    text = open(source).read()
+    folder = os.path.join(ROOT, "build", "char", cell.name, corner.name)
+    os.makedirs(folder, exist_ok=True)
+    for name in ("ngspice.log", "ngspice.err"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(deck.SPICEINIT)
+    with open(os.path.join(folder, cell.name + ".spice"), "w") as f:
+        f.write(text)
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(deck.deck_text(cell, corner, subckt_ports(text, cell.name), cell.name + ".spice"))
+    run_ngspice(folder)
+    log = open(os.path.join(folder, "ngspice.log"), errors="replace").read()
+    errors = open(os.path.join(folder, "ngspice.err"), errors="replace").read()
+    grid, leakage = results.parse_log(log, errors, cell.inputs, deck.GRID_MEASURES, deck.LEAK_MEASURES)
+    return reduce(cell, corner, grid, leakage)
+
+
+def run_jobs(jobs, parallel):
+    """Results by (cell name, corner name); any failed job raises after all have ended."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {(cell.name, corner.name): pool.submit(run_job, cell, corner) for cell, corner in jobs}
+    failures = []
+    done = {}
+    for key, future in futures.items():
+        try:
+            done[key] = future.result()
+        except (CharError, OSError) as error:
+            failures.append("%s at %s: %s" % (key[0], key[1], error))
+    if failures:
+        raise CharError("\n".join(failures))
+    return done
