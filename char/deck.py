@@ -2,7 +2,6 @@ from .cell import DELAY_THRESHOLD, LOADS_PF, MODELS, SLEW_HIGH, SLEW_LOW, SLEWS_
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 PHASE_NS = 20.0
-LEAK_PHASE_NS = 500.0
 MAX_STEP_PS = 20
 SIDE_RAMP_NS = 0.05
 HOLD_WINDOW_NS = 2.0
@@ -15,7 +14,13 @@ GRID_MEASURES = (
     "supply_rise", "supply_fall", "side_pin_rise", "side_pin_fall", "side_supply_rise", "side_supply_fall",
     "hold_side", "hold_both", "hold_pin", "hold_none",
 )
-LEAK_MEASURES = ("hold_side", "hold_both", "hold_pin", "hold_none")
+
+# Leakage states as (name, first input, second input, output), named from the first
+# input's point of view. A state with the inputs apart holds the output of the state
+# before it in the arc sequence: none, side, both, pin.
+LEAK_STATES = (("none", 0, 0, 0), ("side", 0, 1, 0), ("both", 1, 1, 1), ("pin", 1, 0, 1))
+LEAK_MEASURES = tuple(prefix + name for name, *_ in LEAK_STATES for prefix in ("leak_", "out_"))
+SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
 
 def sources(cell, pin, vdd, ramp, phase):
@@ -92,13 +97,43 @@ def deck_text(cell, corner, ports, netlist_name):
             lines += measures(cell, pin, corner.vdd, PHASE_NS, GRID_MEASURES)
             lines += ["echo CHAR_DONE", "destroy all", "end"]
 
-    # Leakage with long holds
-    pin = cell.inputs[0]
-    lines += sources(cell, pin, corner.vdd, SIDE_RAMP_NS, LEAK_PHASE_NS)
-    lines += ["alter cload = %gp" % LOADS_PF[0],
-              "tran 10p %gn" % (5 * LEAK_PHASE_NS),
-              "echo CHAR_LEAKAGE"]
-    lines += measures(cell, pin, corner.vdd, LEAK_PHASE_NS, LEAK_MEASURES)
-    lines += ["echo CHAR_DONE"]
     lines += ["echo CHAR_FINISHED", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_text(cell, corner, ports, netlist_name):
+    """One operating point over a copy of the cell per state, each with a source on every port but the output."""
+    if set(ports) != set(cell.ports):
+        raise CharError("%s: netlist ports %s, cell ports %s" % (cell.name, " ".join(ports), " ".join(cell.ports)))
+    first, second = cell.inputs
+    output = cell.output.lower()
+    unknown = [p for p in ports if p not in SUPPLY_LEVELS and p not in cell.inputs and p != cell.output]
+    if unknown:
+        raise CharError("%s: no level for ports %s" % (cell.name, " ".join(unknown)))
+
+    lines = [
+        "* %s leakage at %s" % (cell.name, corner.name),
+        ".lib %s %s" % (MODELS, corner.process),
+        ".include %s" % netlist_name,
+        ".temp %g" % corner.temp,
+    ]
+    control = []
+    for k, (name, first_level, second_level, held) in enumerate(LEAK_STATES):
+        levels = dict(SUPPLY_LEVELS)
+        levels.update({first: first_level, second: second_level})
+        driven = [p for p in ports if p != cell.output]
+        lines += [".subckt leak_%s %s" % (name, output),
+                  "xcell %s %s" % (" ".join(output if p == cell.output else p.lower() for p in ports), cell.name)]
+        lines += ["v%s %s 0 %g" % (p.lower(), p.lower(), levels[p] * corner.vdd) for p in driven]
+        lines += [".ends", "x%d %s leak_%s" % (k, output + str(k), name),
+                  ".nodeset v(%s%d)=%g" % (output, k, held * corner.vdd)]
+
+        # Power delivered by every source, as signoff sums it
+        terms = " ".join("- %g * i(v.x%d.v%s)" % (levels[p] * corner.vdd, k, p.lower()) for p in driven)
+        control += ["let leak_%s = %s" % (name, terms), "let out_%s = v(%s%d)" % (name, output, k)]
+
+    lines += [".control", "op", "echo CHAR_LEAKAGE"]
+    lines += control
+    lines += ["print %s" % name for name in LEAK_MEASURES]
+    lines += ["echo CHAR_DONE", "echo CHAR_FINISHED", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -56,23 +56,19 @@ def read_block(lines, names, where):
     return values
 
 
-def parse_log(text, errors, pins, grid_names, leak_names):
-    """Grid values by (pin, slew index, load index) and the leakage block, or CharError."""
+def parse_log(text, errors, pins, grid_names):
+    """Grid values by (pin, slew index, load index), or CharError."""
     check_errors(errors)
     if "CHAR_FINISHED" not in text:
         raise CharError("ngspice output ends before the last block")
-    blocks = re.split(r"(?m)^(CHAR_POINT .*|CHAR_LEAKAGE)$", text)
+    blocks = re.split(r"(?m)^(CHAR_POINT .*)$", text)
     expected = [(pin, i, j) for pin in pins for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
     grid = {}
-    leakage = None
     for k in range(1, len(blocks), 2):
         header, body = blocks[k], blocks[k + 1]
         if "CHAR_DONE" not in body:
             raise CharError("%s: block has no end" % header)
         lines = body[:body.index("CHAR_DONE")].splitlines()
-        if header == "CHAR_LEAKAGE":
-            leakage = read_block(lines, leak_names, "leakage")
-            continue
         if len(grid) >= len(expected):
             raise CharError("more grid points than %d" % len(expected))
         key = expected[len(grid)]
@@ -82,6 +78,28 @@ def parse_log(text, errors, pins, grid_names, leak_names):
         grid[key] = read_block(lines, grid_names, header)
     if len(grid) != len(expected):
         raise CharError("%d of %d grid points in the output" % (len(grid), len(expected)))
-    if leakage is None:
-        raise CharError("no leakage block in the output")
-    return grid, leakage
+    return grid
+
+
+def parse_leakage(text, errors, states, vdd):
+    """Leakage power in W by state name; states are (name, first, second, output) as in deck.LEAK_STATES."""
+    check_errors(errors)
+    if "CHAR_FINISHED" not in text:
+        raise CharError("leakage output ends before the last block")
+    blocks = re.split(r"(?m)^CHAR_LEAKAGE$", text)
+    if len(blocks) != 2 or "CHAR_DONE" not in blocks[1]:
+        raise CharError("leakage output has no complete block")
+    body = blocks[1][:blocks[1].index("CHAR_DONE")]
+    names = [prefix + state[0] for state in states for prefix in ("leak_", "out_")]
+    values = read_block(body.splitlines(), names, "leakage")
+
+    # An operating point that fell into the other stored state measures the wrong state
+    power = {}
+    for name, _, _, held in states:
+        level = values["out_" + name]
+        if abs(level - held * vdd) > 0.1 * vdd:
+            raise CharError("leakage state %s: output at %g V, expected %g V" % (name, level, held * vdd))
+        if values["leak_" + name] <= 0:
+            raise CharError("leakage state %s: power %g W" % (name, values["leak_" + name]))
+        power[name] = values["leak_" + name]
+    return power

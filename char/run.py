@@ -26,13 +26,18 @@ class Corner:
     leakage: dict
 
 
-def run_ngspice(folder):
+def run_ngspice(folder, name):
     # The streams go to separate files, because a warning written between the
     # halves of a result line would garble it.
-    with open(os.path.join(folder, "ngspice.log"), "w") as out, open(os.path.join(folder, "ngspice.err"), "w") as err:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=err).returncode
+    log, err_log = os.path.join(folder, name + ".log"), os.path.join(folder, name + ".err")
+    for path in (log, err_log):
+        if os.path.exists(path):
+            os.remove(path)
+    with open(log, "w") as out, open(err_log, "w") as err:
+        status = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out, stderr=err).returncode
     if status != 0:
-        raise CharError("ngspice exited with %d in %s" % (status, folder))
+        raise CharError("ngspice exited with %d in %s on %s.sp" % (status, folder, name))
+    return open(log, errors="replace").read(), open(err_log, errors="replace").read()
 
 
 def tables(grid, pin, name, scale=1.0, offset=0.0):
@@ -43,12 +48,11 @@ def reduce(cell, corner, grid, leakage):
     vdd = corner.vdd
     phase = deck.PHASE_NS * 1e-9
     first, second = cell.inputs
-    hold = {"side": leakage["hold_side"], "both": leakage["hold_both"],
-            "pin": leakage["hold_pin"], "none": leakage["hold_none"]}
 
-    # Leakage charge over one phase, from the mean current of the states on either side
+    # Leakage charge over one phase, from the mean of the states on either side, with
+    # the sign of the VPWR current the energy integrals use
     def leak(before, after):
-        return (hold[before] + hold[after]) / 2 * phase
+        return -(leakage[before] + leakage[after]) / 2 / vdd * phase
 
     arcs = []
     capacitance, input_energy = {}, {}
@@ -79,9 +83,9 @@ def reduce(cell, corner, grid, leakage):
 
     # Leakage states, named from the first input's point of view
     leakage_nw = {
-        "!%s&!%s" % (first, second): -hold["none"] * vdd * 1e9,
-        "%s&%s" % (first, second): -hold["both"] * vdd * 1e9,
-        "!%s&%s" % (first, second): -hold["side"] * vdd * 1e9,
+        "!%s&!%s" % (first, second): leakage["none"] * 1e9,
+        "%s&%s" % (first, second): leakage["both"] * 1e9,
+        "!%s&%s" % (first, second): leakage["side"] * 1e9,
     }
     return Corner(arcs, capacitance, input_energy, leakage_nw)
 
@@ -93,19 +97,18 @@ def run_job(cell, corner):
     text = open(source).read()
     folder = os.path.join(ROOT, "build", "char", cell.name, corner.name)
     os.makedirs(folder, exist_ok=True)
-    for name in ("ngspice.log", "ngspice.err"):
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(deck.SPICEINIT)
     with open(os.path.join(folder, cell.name + ".spice"), "w") as f:
         f.write(text)
+    ports = subckt_ports(text, cell.name)
     with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(deck.deck_text(cell, corner, subckt_ports(text, cell.name), cell.name + ".spice"))
-    run_ngspice(folder)
-    log = open(os.path.join(folder, "ngspice.log"), errors="replace").read()
-    errors = open(os.path.join(folder, "ngspice.err"), errors="replace").read()
-    grid, leakage = results.parse_log(log, errors, cell.inputs, deck.GRID_MEASURES, deck.LEAK_MEASURES)
+        f.write(deck.deck_text(cell, corner, ports, cell.name + ".spice"))
+    with open(os.path.join(folder, "leakage.sp"), "w") as f:
+        f.write(deck.leakage_text(cell, corner, ports, cell.name + ".spice"))
+
+    leakage = results.parse_leakage(*run_ngspice(folder, "leakage"), deck.LEAK_STATES, corner.vdd)
+    grid = results.parse_log(*run_ngspice(folder, "deck"), cell.inputs, deck.GRID_MEASURES)
     return reduce(cell, corner, grid, leakage)
 
 

@@ -40,13 +40,12 @@ def whole_log(failed_at=None, garbled_at=None):
                 if (pin, slew, load) == garbled_at:
                     values["slew_rise"] = "1.2e-1O"
                 lines += block("CHAR_POINT %s %.6gn %.6gp" % (pin, slew / 0.6, load), values, failed)
-    lines += block("CHAR_LEAKAGE", {name: -1e-11 for name in deck.LEAK_MEASURES})
     lines.append("CHAR_FINISHED")
     return "\n".join(lines) + "\n"
 
 
 def parse(text, errors=""):
-    return results.parse_log(text, errors, PINS, deck.GRID_MEASURES, deck.LEAK_MEASURES)
+    return results.parse_log(text, errors, PINS, deck.GRID_MEASURES)
 
 
 # SLOWEST SIDE STATE
@@ -75,9 +74,8 @@ def test_lookup_just_past_last_grid_point_fails(slew, load):
 
 # NGSPICE OUTPUT
 def test_clean_log_parses():
-    grid, leakage = parse(whole_log())
+    grid = parse(whole_log())
     assert len(grid) == 2 * len(SLEWS_NS) * len(LOADS_PF)
-    assert leakage["hold_none"] == -1e-11
 
 
 def test_failed_measurement_fails():
@@ -104,3 +102,68 @@ def test_truncated_output_fails():
 def test_aborted_simulation_fails():
     with pytest.raises(CharError, match="aborted"):
         parse(whole_log(), "tran simulation(s) aborted\n")
+
+
+# LEAKAGE OPERATING POINT
+VDD = 1.8
+
+
+def leakage_log(values=None, drop=None):
+    values = values or {}
+    lines = ["No. of Data Rows : 1", "CHAR_LEAKAGE"]
+    for name, _, _, held in deck.LEAK_STATES:
+        for key, value in (("leak_" + name, 2e-11), ("out_" + name, held * VDD)):
+            if key != drop:
+                lines.append("%s = %s" % (key, values.get(key, value)))
+    lines += ["CHAR_DONE", "CHAR_FINISHED"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_leakage(text, errors=""):
+    return results.parse_leakage(text, errors, deck.LEAK_STATES, VDD)
+
+
+def test_clean_leakage_parses():
+    power = parse_leakage(leakage_log({"leak_both": "1.5e-11"}))
+    assert power == {"none": 2e-11, "side": 2e-11, "both": 1.5e-11, "pin": 2e-11}
+
+
+def test_missing_leakage_value_fails():
+    with pytest.raises(CharError, match="no value for leak_side"):
+        parse_leakage(leakage_log(drop="leak_side"))
+
+
+def test_missing_output_level_fails():
+    with pytest.raises(CharError, match="no value for out_pin"):
+        parse_leakage(leakage_log(drop="out_pin"))
+
+
+def test_garbled_leakage_value_fails():
+    with pytest.raises(CharError, match="garbled"):
+        parse_leakage(leakage_log({"leak_none": "1.2e-1l"}))
+
+
+def test_leakage_without_end_fails():
+    with pytest.raises(CharError):
+        parse_leakage(leakage_log().replace("CHAR_DONE\nCHAR_FINISHED\n", ""))
+
+
+def test_failed_operating_point_fails():
+    with pytest.raises(CharError, match="cannot"):
+        parse_leakage(leakage_log(), "Error: cannot compute the operating point\n")
+
+
+@pytest.mark.parametrize("power", ["0", "-3e-12"])
+def test_leakage_without_power_fails(power):
+    with pytest.raises(CharError, match="power"):
+        parse_leakage(leakage_log({"leak_pin": power}))
+
+
+def test_output_just_inside_the_rail_margin_passes():
+    parse_leakage(leakage_log({"out_side": 0.099 * VDD, "out_both": 0.901 * VDD}))
+
+
+@pytest.mark.parametrize("state, level", [("side", 0.101 * VDD), ("both", 0.899 * VDD)])
+def test_output_just_past_the_rail_margin_fails(state, level):
+    with pytest.raises(CharError, match="state %s" % state):
+        parse_leakage(leakage_log({"out_" + state: level}))
