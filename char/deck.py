@@ -4,7 +4,6 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 PHASE_NS = 20.0
 MAX_STEP_PS = 20
 SIDE_RAMP_NS = 0.05
-HOLD_WINDOW_NS = 2.0
 # The falling edge of the related pin is set a little off 4 phases, because with a
 # 2.5 ns ramp ngspice stopped on a too small time step exactly there.
 OFFSET_NS = 0.013
@@ -12,7 +11,6 @@ OFFSET_NS = 0.013
 GRID_MEASURES = (
     "delay_rise", "slew_rise", "delay_fall", "slew_fall",
     "supply_rise", "supply_fall", "side_pin_rise", "side_pin_fall", "side_supply_rise", "side_supply_fall",
-    "hold_side", "hold_both", "hold_pin", "hold_none",
 )
 
 # Leakage states as (name, first input, second input, output), named from the first
@@ -42,7 +40,6 @@ def measures(cell, pin, vdd, phase, names):
     pin, out = pin.lower(), cell.output.lower()
     t = phase
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    hold = HOLD_WINDOW_NS
     every = [
         "meas tran delay_rise trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1" % (pin, half, out, half),
         "meas tran slew_rise trig v(%s) val=%g rise=1 targ v(%s) val=%g rise=1" % (out, low, out, high),
@@ -54,10 +51,6 @@ def measures(cell, pin, vdd, phase, names):
         "meas tran side_pin_fall integ i(v%s) from=%gn to=%gn" % (side, 3 * t, 4 * t),
         "meas tran side_supply_rise integ i(vpwr) from=%gn to=%gn" % (t, 2 * t),
         "meas tran side_supply_fall integ i(vpwr) from=%gn to=%gn" % (3 * t, 4 * t),
-        "meas tran hold_side avg i(vpwr) from=%gn to=%gn" % (2 * t - hold, 2 * t),
-        "meas tran hold_both avg i(vpwr) from=%gn to=%gn" % (3 * t - hold, 3 * t),
-        "meas tran hold_pin avg i(vpwr) from=%gn to=%gn" % (4 * t - hold, 4 * t),
-        "meas tran hold_none avg i(vpwr) from=%gn to=%gn" % (5 * t - hold, 5 * t),
     ]
     lines = [line for line in every if line.split()[2] in names]
     return lines + ["print %s" % name for name in names]
