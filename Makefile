@@ -5,7 +5,7 @@ LAYOUT_SOURCES := tech/rules.tcl $(wildcard layout/*.tcl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PYTHON ?= python3
 
-.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep kit-maj3 liberty clean
+.PHONY: all cells lef check test signoff extra-drc offsets keeper-study keeper-sweep kit-maj3 liberty views clean
 .SECONDEXPANSION:
 
 all: cells
@@ -69,6 +69,12 @@ liberty: $(CHAR_CELLS:%=$(BUILD)/gds/%.gds)
 	signoff extract signoff/chime.toml $(CHAR_CELLS)
 	$(PYTHON) -m char -j $(CHAR_JOBS) $(CHAR_CELLS)
 
+# Copies the generated Liberty and Verilog next to their sources, for committing.
+views: liberty
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	for cell in $(CHAR_CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
 signoff: cells
 	signoff run signoff/chime.toml
 	@echo "pending: $$(grep -cvE '^\s*(#|$$)' signoff/pending) rows"
@@ -82,6 +88,7 @@ check:
 	$(MAKE) extra-drc
 	$(MAKE) offsets
 	$(MAKE) keeper-study
+	$(MAKE) liberty
 	$(MAKE) signoff
 
 clean:

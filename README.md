@@ -6,12 +6,12 @@ Every cell is drawn from Magic Tcl. The transistors come from the kit's device g
 
 ## Status
 
-| Cell | Sites | Drawn and signed off in drc, abutment, lvs, pex, lef, original |
-|---|---|---|
-| chime_c2_1 | 9 | yes, over its area goal of 8 sites |
-| chime_drreg_1 | 23 | yes, over its area goal of 18 sites |
-| chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites |
-| chime_tap_1 | 2 | yes |
+| Cell | Sites | Drawn and signed off in drc, abutment, lvs, pex, lef, original | Liberty and Verilog, signed off in logic, liberty, arcs |
+|---|---|---|---|
+| chime_c2_1 | 9 | yes, over its area goal of 8 sites | yes, tt and ss |
+| chime_drreg_1 | 23 | yes, over its area goal of 18 sites | not yet |
+| chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites | not yet |
+| chime_tap_1 | 2 | yes | not yet |
 
 Everything else of the library is listed, with its reason, in `signoff/pending`.
 
@@ -49,7 +49,9 @@ and the tests, everything that CI runs, are
 | `make keeper-study` | extracts chime_c2_1 and chime_drreg_1 and runs write and hold at 25 corner points with 30 mismatch samples |
 | `make keeper-sweep` | the same over keeper lengths from 0.15 um, printing the window at each point (not part of `make check`) |
 | `make kit-maj3` | extracts the kit's maj3_1 and measures it with its output fed back on chime_c2_1's cycle bench (not part of `make check`) |
-| `make check` | `test`, `extra-drc`, `offsets`, `keeper-study` and `signoff`, then the pending list |
+| `make liberty` | extracts the characterised cells and writes their Liberty at both corners and their Verilog into `build/` |
+| `make views` | copies the built Liberty to `lib/` and the Verilog next to each cell's source, for committing |
+| `make check` | `test`, `extra-drc`, `offsets`, `keeper-study`, `liberty` and `signoff`, then the pending list |
 
 ## Layout
 
@@ -59,7 +61,9 @@ and the tests, everything that CI runs, are
 | `tech/extra.drc` | KLayout rules that the kit's decks do not code |
 | `tech/chime_site.lef` | the site |
 | `layout/` | Magic procedures for devices, wiring, the cell frame and pins, and the build driver |
-| `cells/NAME/` | the layout Tcl, the hand-written schematic, pins and function, and the generated LEF |
+| `cells/NAME/` | the layout Tcl, the hand-written schematic, pins and function, and the generated LEF and Verilog |
+| `char/` | the characteriser, which writes Liberty and Verilog from the extracted netlists |
+| `lib/` | the generated Liberty, one file per corner of the specification |
 | `bench/` | ngspice benches, run by `signoff` on the extracted netlists, and the keeper study |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
