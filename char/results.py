@@ -56,11 +56,15 @@ def read_block(lines, names, where):
     return values
 
 
-def parse_log(text, errors, pins, grid_names):
-    """Grid values by (pin, slew index, load index), or CharError."""
+def check_finished(text, errors, what):
     check_errors(errors)
     if "CHAR_FINISHED" not in text:
-        raise CharError("ngspice output ends before the last block")
+        raise CharError("%s output ends before the last block" % what)
+
+
+def parse_log(text, errors, pins, grid_names):
+    """Grid values by (pin, slew index, load index), or CharError."""
+    check_finished(text, errors, "ngspice")
     blocks = re.split(r"(?m)^(CHAR_POINT .*)$", text)
     expected = [(pin, i, j) for pin in pins for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
     grid = {}
@@ -83,9 +87,7 @@ def parse_log(text, errors, pins, grid_names):
 
 def parse_leakage(text, errors, states, vdd):
     """Leakage power in W by state name; states are (name, first, second, output) as in deck.LEAK_STATES."""
-    check_errors(errors)
-    if "CHAR_FINISHED" not in text:
-        raise CharError("leakage output ends before the last block")
+    check_finished(text, errors, "leakage")
     blocks = re.split(r"(?m)^CHAR_LEAKAGE$", text)
     if len(blocks) != 2 or "CHAR_DONE" not in blocks[1]:
         raise CharError("leakage output has no complete block")
