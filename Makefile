@@ -62,7 +62,7 @@ kit-maj3:
 		ngspice -b deck.sp >ngspice.log 2>&1; grep -E '^maj3_1 cycle: fall_ps [0-9.e+-]+ rise_ps [0-9.e+-]+ energy_fj [0-9.e+-]+$$' ngspice.log
 
 # Liberty at every corner and the Verilog model, from the extracted netlists.
-CHAR_CELLS := chime_c2_1
+CHAR_CELLS := chime_c2_1 chime_ppg_dr_1
 CHAR_JOBS ?= $(shell nproc)
 
 liberty: $(CHAR_CELLS:%=$(BUILD)/gds/%.gds)

@@ -69,7 +69,6 @@ def header(corner, name):
 
 
 def cell_group(cell, result):
-    first, second = cell.inputs
     lines = ['    cell ("%s") {' % cell.name,
              '        area : %.4f;' % cell.area(),
              '        cell_leakage_power : %.6f;' % (sum(result.leakage.values()) / len(result.leakage))]
@@ -86,13 +85,11 @@ def cell_group(cell, result):
             lines.append('            physical_connection : "device_layer";')
         lines.append('        }')
 
-    # State of the C-element
-    lines += ['        statetable ("%s %s", "IQ") {' % (first, second),
-              '            table : "H H : - : H, \\',
-              '                     L L : - : L, \\',
-              '                     H L : - : N, \\',
-              '                     L H : - : N";',
-              '        }']
+    # State of each C-element
+    if cell.kind == "c_element":
+        lines += statetable(cell.inputs, "IQ")
+    for rail, pins in cell.rails.items():
+        lines += statetable(pins, "I" + rail)
 
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
@@ -106,17 +103,47 @@ def cell_group(cell, result):
                   '                fall_power ("scalar") { values ("%.6f"); }' % energy_fall,
                   '            }', '        }']
 
-    lines += ['        pin ("%s") {' % cell.output, '            direction : "output";',
-              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
-              '            state_function : "IQ";', '            internal_node : "IQ";',
-              '            max_capacitance : %g;' % LOADS_PF[-1]]
-    for arc in result.arcs:
+    for output in cell.outputs:
+        lines += ['        pin ("%s") {' % output, '            direction : "output";',
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if cell.kind == "c_element":
+            lines += ['            state_function : "IQ";', '            internal_node : "IQ";']
+        elif output in cell.rails:
+            lines += ['            state_function : "I%s";' % output, '            internal_node : "I%s";' % output]
+        elif cell.rails:
+            lines += ['            state_function : "%s";' % " | ".join("I" + r for r in cell.rails)]
+        else:
+            lines += ['            function : "%s";' % cell.logic[output]]
+        lines += ['            max_capacitance : %g;' % LOADS_PF[-1]]
+        arcs = [a for a in result.arcs if a.output == output]
+        if cell.kind == "combinational":
+            lines += combinational_arcs(arcs)
+        else:
+            lines += state_arcs(arcs)
+        lines += ['        }']
+    lines += ['    }']
+    return lines
+
+
+def statetable(inputs, node):
+    first, second = inputs
+    return ['        statetable ("%s %s", "%s") {' % (first, second, node),
+            '            table : "H H : - : H, \\',
+            '                     L L : - : L, \\',
+            '                     H L : - : N, \\',
+            '                     L H : - : N";',
+            '        }']
+
+
+def state_arcs(arcs):
+    lines = []
+    for arc in arcs:
         kind = "rise" if arc.direction == "rise" else "fall"
         lines += ['            internal_power () {', '                related_pin : "%s";' % arc.pin,
                   '                when : "%s";' % arc.when]
         lines += table("%s_power" % kind, "chime_power_7x7", arc.energy, 16)
         lines += ['            }']
-    for arc in result.arcs:
+    for arc in arcs:
         kind = "rise" if arc.direction == "rise" else "fall"
         lines += ['            timing () {', '                related_pin : "%s";' % arc.pin,
                   '                timing_sense : positive_unate;', '                timing_type : combinational;',
@@ -124,7 +151,27 @@ def cell_group(cell, result):
         lines += table("cell_%s" % kind, "chime_7x7", arc.delay, 16)
         lines += table("%s_transition" % kind, "chime_7x7", arc.slew, 16)
         lines += ['            }']
-    lines += ['        }', '    }']
+    return lines
+
+
+def combinational_arcs(arcs):
+    """One internal_power and one timing group per related pin, each holding both directions."""
+    pins = list(dict.fromkeys(a.pin for a in arcs))
+    lines = []
+    for pin in pins:
+        both = {a.direction: a for a in arcs if a.pin == pin}
+        lines += ['            internal_power () {', '                related_pin : "%s";' % pin]
+        for kind in ("rise", "fall"):
+            lines += table("%s_power" % kind, "chime_power_7x7", both[kind].energy, 16)
+        lines += ['            }']
+    for pin in pins:
+        both = {a.direction: a for a in arcs if a.pin == pin}
+        lines += ['            timing () {', '                related_pin : "%s";' % pin,
+                  '                timing_sense : positive_unate;', '                timing_type : combinational;']
+        for kind in ("rise", "fall"):
+            lines += table("cell_%s" % kind, "chime_7x7", both[kind].delay, 16)
+            lines += table("%s_transition" % kind, "chime_7x7", both[kind].slew, 16)
+        lines += ['            }']
     return lines
 
 

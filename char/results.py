@@ -62,45 +62,51 @@ def check_finished(text, errors, what):
         raise CharError("%s output ends before the last block" % what)
 
 
-def parse_log(text, errors, pins, grid_names):
-    """Grid values by (pin, slew index, load index), or CharError."""
+def parse_log(text, errors, blocks):
+    """Values by (run key, slew index, load index), or CharError; blocks lists (key, i, j, names) in deck order."""
     check_finished(text, errors, "ngspice")
-    blocks = re.split(r"(?m)^(CHAR_POINT .*)$", text)
-    expected = [(pin, i, j) for pin in pins for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+    parts = re.split(r"(?m)^(CHAR_POINT .*)$", text)
     grid = {}
-    for k in range(1, len(blocks), 2):
-        header, body = blocks[k], blocks[k + 1]
+    for k in range(1, len(parts), 2):
+        header, body = parts[k], parts[k + 1]
         if "CHAR_DONE" not in body:
             raise CharError("%s: block has no end" % header)
         lines = body[:body.index("CHAR_DONE")].splitlines()
-        if len(grid) >= len(expected):
-            raise CharError("more grid points than %d" % len(expected))
-        key = expected[len(grid)]
-        _, pin, ramp, load = header.split()
-        if pin != key[0] or not math.isclose(float(load.rstrip("p")), LOADS_PF[key[2]], rel_tol=1e-4):
-            raise CharError("%s: expected pin %s load %g pF" % (header, key[0], LOADS_PF[key[2]]))
-        grid[key] = read_block(lines, grid_names, header)
-    if len(grid) != len(expected):
-        raise CharError("%d of %d grid points in the output" % (len(grid), len(expected)))
+        if len(grid) >= len(blocks):
+            raise CharError("more grid points than %d" % len(blocks))
+        key, i, j, names = blocks[len(grid)]
+        fields = header.split()
+        if len(fields) != 4 or fields[1] != key:
+            raise CharError("%s: expected run %s" % (header, key))
+        try:
+            load = float(fields[3].rstrip("p"))
+        except ValueError:
+            raise CharError("%s: garbled load" % header)
+        if not math.isclose(load, LOADS_PF[j], rel_tol=1e-4):
+            raise CharError("%s: expected run %s load %g pF" % (header, key, LOADS_PF[j]))
+        grid[(key, i, j)] = read_block(lines, names, header)
+    if len(grid) != len(blocks):
+        raise CharError("%d of %d grid points in the output" % (len(grid), len(blocks)))
     return grid
 
 
 def parse_leakage(text, errors, states, vdd):
-    """Leakage power in W by state name; states are (name, first, second, output) as in deck.LEAK_STATES."""
+    """Leakage power in W by state name; states are (name, inputs, outputs, listed) as Cell.leakage_states gives."""
     check_finished(text, errors, "leakage")
-    blocks = re.split(r"(?m)^CHAR_LEAKAGE$", text)
-    if len(blocks) != 2 or "CHAR_DONE" not in blocks[1]:
+    parts = re.split(r"(?m)^CHAR_LEAKAGE$", text)
+    if len(parts) != 2 or "CHAR_DONE" not in parts[1]:
         raise CharError("leakage output has no complete block")
-    body = blocks[1][:blocks[1].index("CHAR_DONE")]
-    names = [prefix + state[0] for state in states for prefix in ("leak_", "out_")]
+    body = parts[1][:parts[1].index("CHAR_DONE")]
+    names = [n for name, _, held, _ in states for n in ["leak_" + name] + ["out_%s_%s" % (name, o.lower()) for o in held]]
     values = read_block(body.splitlines(), names, "leakage")
 
     # An operating point that fell into the other stored state measures the wrong state
     power = {}
-    for name, _, _, held in states:
-        level = values["out_" + name]
-        if abs(level - held * vdd) > 0.1 * vdd:
-            raise CharError("leakage state %s: output at %g V, expected %g V" % (name, level, held * vdd))
+    for name, _, held, _ in states:
+        for output, level in held.items():
+            measured = values["out_%s_%s" % (name, output.lower())]
+            if abs(measured - level * vdd) > 0.1 * vdd:
+                raise CharError("leakage state %s: %s at %g V, expected %g V" % (name, output, measured, level * vdd))
         if values["leak_" + name] <= 0:
             raise CharError("leakage state %s: power %g W" % (name, values["leak_" + name]))
         power[name] = values["leak_" + name]

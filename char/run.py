@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from . import deck, results
-from .cell import LOADS_PF, ROOT, SLEWS_NS, CharError, netlist_path, subckt_ports
+from .cell import LOADS_PF, ROOT, SLEWS_NS, CharError, level_text, netlist_path, subckt_ports
 
 
 @dataclass
@@ -15,6 +15,7 @@ class Arc:
     delay: list
     slew: list
     energy: list
+    output: str = ""
 
 
 @dataclass
@@ -40,11 +41,65 @@ def run_ngspice(folder, name):
     return open(log, errors="replace").read(), open(err_log, errors="replace").read()
 
 
-def tables(grid, pin, name, scale=1.0, offset=0.0):
-    return [[grid[(pin, i, j)][name] * scale + offset for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+def tables(grid, key, name, scale=1.0, offset=0.0):
+    return [[grid[(key, i, j)][name] * scale + offset for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
 
 
 def reduce(cell, corner, grid, leakage):
+    if cell.kind == "c_element":
+        return reduce_c_element(cell, corner, grid, leakage)
+    return reduce_runs(cell, corner, grid, leakage)
+
+
+def reduce_runs(cell, corner, grid, leakage):
+    vdd = corner.vdd
+    phase = deck.timing(cell)[0] * 1e-9
+
+    # Leakage charge over one phase, from the mean of the listed states, with the
+    # sign of the VPWR current the energy integrals use
+    leak = -sum(leakage.values()) / len(leakage) / vdd * phase
+
+    def energy(key, direction):
+        return [[((-grid[(key, i, j)]["supply_" + direction] + leak) * vdd
+                  - (LOADS_PF[j] * 1e-12 * vdd * vdd if direction == "rise" else 0.0)) * 1e12
+                 for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+
+    # Slowest side state of each arc, direction and when
+    arcs = []
+    runs = [r for r in cell.runs() if r.output]
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            for direction in ("rise", "fall"):
+                whens = list(dict.fromkeys(r.whens[direction] for r in runs if r.pin == pin and r.output == output))
+                for when in whens:
+                    keys = [r.key for r in runs if (r.pin, r.output, r.whens[direction]) == (pin, output, when)]
+                    states = {key: tables(grid, key, "delay_" + direction, 1e9) for key in keys}
+                    key = results.slowest(states)
+                    arcs.append(Arc(pin, direction, when, states[key], tables(grid, key, "slew_" + direction, 1e9),
+                                    energy(key, direction), output))
+
+    # Charge of a pin moving while no output does, at the fastest side ramp
+    capacitance, input_energy = {}, {}
+    for run in cell.runs():
+        if not run.charge or run.charge[0] in capacitance:
+            continue
+        pin = run.charge[0]
+        values = grid[(run.key, 0, 0)]
+        capacitance[pin] = (-values["side_pin_rise"] / vdd * 1e12, values["side_pin_fall"] / vdd * 1e12)
+        input_energy[pin] = ((-values["side_supply_rise"] + leak) * vdd * 1e12,
+                             (-values["side_supply_fall"] + leak) * vdd * 1e12)
+        for value in capacitance[pin]:
+            if value <= 0:
+                raise CharError("%s: pin %s capacitance %g pF" % (cell.name, pin, value))
+    missing = [p for p in cell.inputs if p not in capacitance]
+    if missing:
+        raise CharError("%s: no charge run for %s" % (cell.name, " ".join(missing)))
+
+    leakage_nw = {level_text(levels): leakage[name] * 1e9 for name, levels, _, listed in cell.leakage_states() if listed}
+    return Corner(arcs, capacitance, input_energy, leakage_nw)
+
+
+def reduce_c_element(cell, corner, grid, leakage):
     vdd = corner.vdd
     phase = deck.PHASE_NS * 1e-9
     first, second = cell.inputs
@@ -63,13 +118,15 @@ def reduce(cell, corner, grid, leakage):
                         - LOADS_PF[j] * 1e-12 * vdd * vdd) * 1e12 for j in range(len(LOADS_PF))]
                       for i in range(len(SLEWS_NS))]
             delay = states[results.slowest(states)]
-            arcs.append(Arc(arc.pin, "rise", arc.when, delay, tables(grid, arc.pin, "slew_rise", 1e9), energy))
+            arcs.append(Arc(arc.pin, "rise", arc.when, delay, tables(grid, arc.pin, "slew_rise", 1e9), energy,
+                            cell.output))
         else:
             states = {str(arc.side_states[0]): tables(grid, arc.pin, "delay_fall", 1e9)}
             energy = [[(-grid[(arc.pin, i, j)]["supply_fall"] + leak("pin", "none")) * vdd * 1e12
                        for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
             delay = states[results.slowest(states)]
-            arcs.append(Arc(arc.pin, "fall", arc.when, delay, tables(grid, arc.pin, "slew_fall", 1e9), energy))
+            arcs.append(Arc(arc.pin, "fall", arc.when, delay, tables(grid, arc.pin, "slew_fall", 1e9), energy,
+                            cell.output))
 
     # Side pin charge at the fastest, lightest point
     for pin, side in ((first, second), (second, first)):
@@ -107,8 +164,8 @@ def run_job(cell, corner):
     with open(os.path.join(folder, "leakage.sp"), "w") as f:
         f.write(deck.leakage_text(cell, corner, ports, cell.name + ".spice"))
 
-    leakage = results.parse_leakage(*run_ngspice(folder, "leakage"), deck.LEAK_STATES, corner.vdd)
-    grid = results.parse_log(*run_ngspice(folder, "deck"), cell.inputs, deck.GRID_MEASURES)
+    leakage = results.parse_leakage(*run_ngspice(folder, "leakage"), cell.leakage_states(), corner.vdd)
+    grid = results.parse_log(*run_ngspice(folder, "deck"), deck.points(cell))
     return reduce(cell, corner, grid, leakage)
 
 

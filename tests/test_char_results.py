@@ -7,9 +7,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from char import deck, results  # noqa: E402
-from char.cell import LOADS_PF, SLEWS_NS, CharError  # noqa: E402
+from char.cell import LOADS_PF, SLEWS_NS, CharError, read_cell  # noqa: E402
 
 PINS = ["A", "B"]
+C2 = read_cell("chime_c2_1")
 
 
 def flat(value):
@@ -45,7 +46,7 @@ def whole_log(failed_at=None, garbled_at=None):
 
 
 def parse(text, errors=""):
-    return results.parse_log(text, errors, PINS, deck.GRID_MEASURES)
+    return results.parse_log(text, errors, deck.points(C2))
 
 
 # SLOWEST SIDE STATE
@@ -111,8 +112,8 @@ VDD = 1.8
 def leakage_log(values=None, drop=None):
     values = values or {}
     lines = ["No. of Data Rows : 1", "CHAR_LEAKAGE"]
-    for name, _, _, held in deck.LEAK_STATES:
-        for key, value in (("leak_" + name, 2e-11), ("out_" + name, held * VDD)):
+    for name, _, held, _ in C2.leakage_states():
+        for key, value in (("leak_" + name, 2e-11), ("out_%s_y" % name, held["Y"] * VDD)):
             if key != drop:
                 lines.append("%s = %s" % (key, values.get(key, value)))
     lines += ["CHAR_DONE", "CHAR_FINISHED"]
@@ -120,7 +121,7 @@ def leakage_log(values=None, drop=None):
 
 
 def parse_leakage(text, errors=""):
-    return results.parse_leakage(text, errors, deck.LEAK_STATES, VDD)
+    return results.parse_leakage(text, errors, C2.leakage_states(), VDD)
 
 
 def test_clean_leakage_parses():
@@ -134,8 +135,8 @@ def test_missing_leakage_value_fails():
 
 
 def test_missing_output_level_fails():
-    with pytest.raises(CharError, match="no value for out_pin"):
-        parse_leakage(leakage_log(drop="out_pin"))
+    with pytest.raises(CharError, match="no value for out_pin_y"):
+        parse_leakage(leakage_log(drop="out_pin_y"))
 
 
 def test_garbled_leakage_value_fails():
@@ -160,10 +161,10 @@ def test_leakage_without_power_fails(power):
 
 
 def test_output_just_inside_the_rail_margin_passes():
-    parse_leakage(leakage_log({"out_side": 0.099 * VDD, "out_both": 0.901 * VDD}))
+    parse_leakage(leakage_log({"out_side_y": 0.099 * VDD, "out_both_y": 0.901 * VDD}))
 
 
 @pytest.mark.parametrize("state, level", [("side", 0.101 * VDD), ("both", 0.899 * VDD)])
 def test_output_just_past_the_rail_margin_fails(state, level):
     with pytest.raises(CharError, match="state %s" % state):
-        parse_leakage(leakage_log({"out_" + state: level}))
+        parse_leakage(leakage_log({"out_%s_y" % state: level}))

@@ -10,7 +10,7 @@ Every cell is drawn from Magic Tcl. The transistors come from the kit's device g
 |---|---|---|---|
 | chime_c2_1 | 9 | yes, over its area goal of 8 sites | yes, tt and ss |
 | chime_drreg_1 | 23 | yes, over its area goal of 18 sites | not yet |
-| chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites | not yet |
+| chime_ppg_dr_1 | 16 | yes, over its area goal of 11 sites | yes, tt and ss |
 | chime_tap_1 | 2 | yes | not yet |
 
 Everything else of the library is listed, with its reason, in `signoff/pending`.
