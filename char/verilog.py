@@ -25,13 +25,7 @@ def combinational_text(cell, result, corner):
         "",
     ]
     lines += ["    assign %s = %s;" % (output, cell.logic[output]) for output in cell.outputs]
-    lines += ["", "    specify"]
-    for output in cell.outputs:
-        for pin in cell.inputs:
-            if (pin, output, "rise") in delays:
-                lines.append("        (%s +=> %s) = (%.3f, %.3f);"
-                             % (pin, output, delays[(pin, output, "rise")], delays[(pin, output, "fall")]))
-    lines += ["    endspecify", "endmodule", "`endcelldefine"]
+    lines += specify_lines(cell, delays)
     return "\n".join(lines) + "\n"
 
 
@@ -61,14 +55,18 @@ def register_text(cell, result, corner):
             lines.append("    assign %s = %s_state;" % (output, output.lower()))
         else:
             lines.append("    assign %s = %s;" % (output, " | ".join(rail.lower() + "_state" for rail in cell.rails)))
-    lines += ["", "    specify"]
+    lines += specify_lines(cell, delays)
+    return "\n".join(lines) + "\n"
+
+
+def specify_lines(cell, delays):
+    lines = ["", "    specify"]
     for output in cell.outputs:
         for pin in cell.inputs:
             if (pin, output, "rise") in delays:
                 lines.append("        (%s +=> %s) = (%.3f, %.3f);"
                              % (pin, output, delays[(pin, output, "rise")], delays[(pin, output, "fall")]))
-    lines += ["    endspecify", "endmodule", "`endcelldefine"]
-    return "\n".join(lines) + "\n"
+    return lines + ["    endspecify", "endmodule", "`endcelldefine"]
 
 
 def udp_text(udp):
